@@ -161,19 +161,4 @@ xcm_c8     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm_c9     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcm_c10    mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ---- wire load estimates -----------------------------------------------------
-cw_n1p     n1p  vss  5f
-cw_n1m     n1m  vss  5f
-cw_fpp     fpp  vss  4f
-cw_fpm     fpm  vss  4f
-cw_mp      mp   vss  2f
-cw_mm      mm   vss  2f
-cw_rcp     rcp  vss  2f
-cw_rcm     rcm  vss  2f
-cw_mdet    mdet vss  3f
-
-* p-wells of the Rc gates to their deep n-well on vdd
-cw_pwp     mp   vdd  30f
-cw_pwm     mm   vdd  30f
-
 .ends ota
