@@ -157,10 +157,19 @@ meas ac unity_full_hz when adb_f=0
 meas ac unity_lp_hz when adb_l=0
 meas ac phase_full_deg find aph_f at=unity_full_hz
 meas ac phase_lp_deg find aph_l at=unity_lp_hz
-let ota_gbw_full_mhz = unity_full_hz/1e6
-let ota_gbw_lp_mhz   = unity_lp_hz/1e6
-let ota_pm_full_deg  = 180+phase_full_deg
-let ota_pm_lp_deg    = 180+phase_lp_deg
+let ota_unity_full_mhz = unity_full_hz/1e6
+let ota_unity_lp_mhz   = unity_lp_hz/1e6
+let ota_pm_full_deg    = 180+phase_full_deg
+let ota_pm_lp_deg      = 180+phase_lp_deg
+echo "ota_unity_full_mhz = $&ota_unity_full_mhz"
+echo "ota_unity_lp_mhz = $&ota_unity_lp_mhz"
+
+* GBW as |A|.f at each mode's nominal cutoff, where the gain falls at 20 dB
+* per decade. The unity crossings above sit past the Miller zero.
+meas ac ota_a_cut_full_db find adb_f at=400e3
+meas ac ota_a_cut_lp_db find adb_l at=100e3
+let ota_gbw_full_mhz = 10^(ota_a_cut_full_db/20)*0.4
+let ota_gbw_lp_mhz   = 10^(ota_a_cut_lp_db/20)*0.1
 echo "ota_gbw_full_mhz = $&ota_gbw_full_mhz"
 echo "ota_gbw_lp_mhz = $&ota_gbw_lp_mhz"
 echo "ota_pm_full_deg = $&ota_pm_full_deg"
