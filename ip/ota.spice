@@ -137,28 +137,17 @@ xmm_rs     rcm  mdet mm   mm   sky130_fd_pr__nfet_01v8_lvt w=96  l=0.5  ad=27.84
 xlp_det_m  mdet vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58  $ one load unit
 xr_det_m   mdet vss  vss  sky130_fd_pr__res_high_po w=0.69 l=423                                           $ 200 kohm
 
-* Cc, eleven 1.8 pF units per side
-xcp_c0     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c1     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c2     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c3     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c4     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c5     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c6     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c7     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c8     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c9     mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp_c10    mp   outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c0     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c1     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c2     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c3     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c4     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c5     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c6     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c7     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c8     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c9     mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcm_c10    mm   outm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Cc, four 1.7 pF units per side
+* Eleven 1.8 pF units held the gain at 400 kHz to 24 dB, which drooped the
+* integrators and lifted the filter's Q to 0.84. Four units of 29 um give
+* 16.3 MHz at 400 kHz at slow and keep the DM margin at 48 deg at fast.
+xcp_c0     mp   outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcp_c1     mp   outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcp_c2     mp   outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcp_c3     mp   outp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcm_c0     mm   outm sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcm_c1     mm   outm sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcm_c2     mm   outm sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcm_c3     mm   outm sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 .ends ota
