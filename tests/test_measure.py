@@ -12,7 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import cutoff, thd  # noqa: E402
+from measure import cutoff, qfit, thd  # noqa: E402
 
 
 def write(path, columns):
@@ -77,6 +77,51 @@ def test_highpass_has_no_cutoff():
         cutoff.cutoff(FREQUENCY, gain, 1e3)
 
 
+# ---- Q fit -------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, quality", [(382e3, 0.7071), (332e3, 0.84), (95.5e3, 0.62)])
+def test_qfit_known_response(tmp_path, corner, quality):
+    write(tmp_path / "ac.txt", [FREQUENCY, lowpass_db(FREQUENCY, corner, quality, -0.1)])
+    result = run("qfit.py", "ac.txt:full", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["q_full"] == pytest.approx(quality, rel=0.002)
+    assert values["f0_full_khz"] == pytest.approx(corner / 1e3, rel=0.002)
+    assert values["fit_full_db"] < 0.01
+
+
+def test_qfit_two_modes_in_both_orders(tmp_path):
+    write(tmp_path / "a.txt", [FREQUENCY, lowpass_db(FREQUENCY, 87e3, 0.78)])
+    write(tmp_path / "b.txt", [FREQUENCY, lowpass_db(FREQUENCY, 382e3, 0.70)])
+    for order in (("a.txt:lp", "b.txt:full"), ("b.txt:full", "a.txt:lp")):
+        values = figures(run("qfit.py", *order, cwd=tmp_path).stdout)
+        assert values["q_lp"] == pytest.approx(0.78, rel=0.002)
+        assert values["q_full"] == pytest.approx(0.70, rel=0.002)
+        assert values["f0_lp_khz"] == pytest.approx(87.0, rel=0.002)
+        assert values["f0_full_khz"] == pytest.approx(382.0, rel=0.002)
+
+
+def test_qfit_reads_shape_not_only_cutoff():
+    # Same -3 dB point, other Q: the fit must tell them apart.
+    butterworth = lowpass_db(FREQUENCY, 382e3, 1 / math.sqrt(2))
+    target = cutoff.cutoff(FREQUENCY, butterworth, 1e3)
+    peaked = 0.9
+    a = 1 / peaked ** 2 - 2
+    scale = math.sqrt((-a + math.sqrt(a * a + 4)) / 2)
+    other = lowpass_db(FREQUENCY, target / scale, peaked)
+    assert cutoff.cutoff(FREQUENCY, other, 1e3) == pytest.approx(target, rel=0.003)
+    assert qfit.fit(FREQUENCY, other)[2] == pytest.approx(peaked, rel=0.002)
+
+
+def test_qfit_first_order_reads_low_q():
+    gain = -10 * np.log10(1 + (FREQUENCY / 100e3) ** 2)
+    assert qfit.fit(FREQUENCY, gain)[2] < 0.3
+
+
+def test_qfit_misshapen_response_fails():
+    gain = lowpass_db(FREQUENCY, 382e3, 0.7071) - 6 * np.exp(-np.log(FREQUENCY / 50e3) ** 2 / 0.05)
+    with pytest.raises(qfit.MeasureError):
+        qfit.fit(FREQUENCY, gain)
+
 # ---- THD ------------------------------------------------------------------------
 def uneven_time(stop, points, seed=7):
     steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
@@ -135,6 +180,7 @@ def test_tone_gains_both_orders(tmp_path, low_gain, high_gain):
 # ---- bad input to every script ------------------------------------------------------
 GARBLED = [
     ("cutoff.py", "ac.txt:full", ["", "1e3 0.0\nabc def\n", "1e3 0.0 1.0\n" * 20]),
+    ("qfit.py", "ac.txt:full", ["", "1e3 0.0\nabc def\n", "1e3 0.0 1.0\n" * 20]),
     ("thd.py", "out.txt", ["", "0 0\n1 nan\n" * 10, "0 0\n" * 20]),
     ("tones.py", "func.txt", ["", "0 0\n" * 30, "0 0 0\n1 x 0\n" * 10]),
 ]
@@ -151,6 +197,7 @@ def test_garbled_input_fails(tmp_path, script, argument, content):
 
 
 @pytest.mark.parametrize("script, argument", [("cutoff.py", "absent.txt:full"),
+                                              ("qfit.py", "absent.txt:full"),
                                               ("thd.py", "absent.txt"),
                                               ("tones.py", "absent.txt")])
 def test_missing_input_fails(tmp_path, script, argument):
