@@ -31,8 +31,8 @@ vc1   cmi1 cmo1 dc 0 ac 0
 ic1   0 cmi1 dc 0 ac 0
 xr1p  inp x1m full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
 xr1m  inm x1p full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
-xrqp  y1p x1m full full_b vdd 0 rbank lunit=180 lpscale={lp_trim}
-xrqm  y1m x1p full full_b vdd 0 rbank lunit=180 lpscale={lp_trim}
+xrqp  y1p x1m full full_b vdd 0 rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
+xrqm  y1m x1p full full_b vdd 0 rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
 xc1p  x1m y1p 0 carray
 xc1m  x1p y1m 0 carray
 

@@ -5,9 +5,10 @@
 * ---- capacitor array ---------------------------------------------------------
 * Eight MIM units of at most 30 um x 30 um. The bottom plate (c1, metal 3)
 * goes to the OTA output, so its substrate load sits on a driven node. The
-* side is set from the transistor run at tt (ac bench: 383.1 kHz and 95.5 kHz),
-* not from 1/(2 pi R C), so the OTA droop is part of the centre.
-.subckt carray top bottom vss side=29.44
+* side is set from the transistor run at tt (ac bench on the schematic: 382.2
+* kHz and 95.5 kHz), not from 1/(2 pi R C), so the OTA droop is part of the
+* centre.
+.subckt carray top bottom vss side=28.77
 xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
@@ -22,7 +23,13 @@ cbottom bottom vss 280f
 ctop    top    vss 20f
 .ends carray
 
-.param lp_trim = 0.96
+* RQ is set from the fitted Q of the transistor run, not from 0.707 R. The
+* OTAs' finite gain lifts Q by about 5 % in full mode and 1 % in low-power
+* mode, so the full-mode units are shortened to 168 um and the low-power unit
+* keeps its 0.707 ratio through rq_lptrim.
+.param lp_trim   = 0.995
+.param rq_unit   = 168
+.param rq_lptrim = 1.06
 
 * ---- filter -------------------------------------------------------------------
 * OTA1 is the lossy integrator (RQ and C1), OTA2 the integrator (C2). R3 is
@@ -33,18 +40,17 @@ ctop    top    vss 20f
 xctrl en mode en_i en_b full full_b vdd vss ctrl
 xbias en_i en_b full full_b vbp vcm vdd vss bias
 
-* Every bank trims its always-on low-power unit 4 % short (lp_trim). The
-* OTA's larger low-power Rc lowers the low-power cutoff by about 3 % against
-* full mode, which left 74.7 kHz at slow. The trim restores 4:1 between modes
-* and keeps every gain and Q ratio, since all banks carry it. benches/stab.sp
-* builds the filter again from the leaf cells and reads the same parameter.
+* Every bank trims its always-on low-power unit by lp_trim, which sets the
+* low-power cutoff against full mode and keeps every gain ratio, since all
+* banks carry it. benches/stab.sp builds the filter again from the leaf cells
+* and reads the same parameters.
 
 * OTA1
 xota1 x1p x1m y1p y1m vbp cm1 cm1 vdd vss ota
 xr1p  inp x1m full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
 xr1m  inm x1p full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
-xrqp  y1p x1m full full_b vdd vss rbank lunit=180 lpscale={lp_trim}
-xrqm  y1m x1p full full_b vdd vss rbank lunit=180 lpscale={lp_trim}
+xrqp  y1p x1m full full_b vdd vss rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
+xrqm  y1m x1p full full_b vdd vss rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
 xc1p  x1m y1p vss carray
 xc1m  x1p y1m vss carray
 
