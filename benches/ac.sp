@@ -35,6 +35,9 @@ foreach full 1 0
   ac dec 40 100 10meg
   let gain = db(v(outp,outm))
   wrdata ac_{$tag}.txt gain
+
+  * stopband floor, highest gain from 3 MHz to 10 MHz
+  meas ac stop_{$tag}_db max gain from=3meg to=10meg
 end
 .endc
 .end
