@@ -11,7 +11,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl demo sim corners unit test signoff gmid clean
+.PHONY: all deps ctrl layout layout-figure demo sim corners unit test signoff gmid clean
 
 all: ctrl
 
@@ -24,6 +24,18 @@ ctrl: build/ctrl/ctrl.spice
 
 build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py
+
+# ---- OTA core layout ------------------------------------------------------------
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+OTA_GDS   ?= build/layout/ota.gds
+
+layout: $(OTA_GDS)
+
+$(OTA_GDS): layout/ota.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	OTA_GDS=$@ $(MAGIC) layout/ota.tcl > $(dir $@)magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)magic.log >&2; exit 1; }
 
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl
