@@ -51,21 +51,37 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# Tap ring of width w. Metal 1 covers the whole ring and the contacts stay
-# 0.06 inside it for the metal 1 enclosure.
+# Tap ring of width w on metal 1. Contacts stop short of the corners and
+# stay 0.06 inside the metal for its enclosure.
+array set tap_diff {psc psd nsc nsd}
 proc ring {x1 y1 x2 y2 w tap} {
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1+$w}] \
-        $x1 [expr {$y2-$w}] $x2 $y2 \
-        $x1 $y1 [expr {$x1+$w}] $y2 \
-        [expr {$x2-$w}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        rect $tap $a $b $c $d
+    global tap_diff
+    foreach {a b c d} [list \
+            $x1 $y1 $x2 [expr {$y1+$w}] \
+            $x1 [expr {$y2-$w}] $x2 $y2 \
+            $x1 $y1 [expr {$x1+$w}] $y2 \
+            [expr {$x2-$w}] $y1 $x2 $y2] {
+        rect $tap_diff($tap) $a $b $c $d
+        rect locali $a $b $c $d
         rect m1 $a $b $c $d
     }
-    foreach {a b c d} $sides {
+    set e [expr {$w + 0.2}]
+    foreach {a b c d} [list \
+            [expr {$x1+$e}] $y1 [expr {$x2-$e}] [expr {$y1+$w}] \
+            [expr {$x1+$e}] [expr {$y2-$w}] [expr {$x2-$e}] $y2 \
+            $x1 [expr {$y1+$e}] [expr {$x1+$w}] [expr {$y2-$e}] \
+            [expr {$x2-$w}] [expr {$y1+$e}] $x2 [expr {$y2-$e}]] {
+        rect $tap $a $b $c $d
         rect viali [expr {$a+0.06}] [expr {$b+0.06}] [expr {$c-0.06}] [expr {$d-0.06}]
     }
+}
+
+# Tap strip across a ring, joined to it on local interconnect only
+proc tap_strip {y x1 x2 w tap} {
+    global tap_diff
+    hwire $tap_diff($tap) $y $x1 $x2 $w
+    hwire locali $y $x1 $x2 $w
+    hwire $tap $y [expr {$x1 + 1.0}] [expr {$x2 - 1.0}] $w
 }
 
 proc place {cell x y {orient 0}} {
@@ -85,10 +101,13 @@ proc device {args} {
 # Device cells
 # ============================================================================
 
-# NMOS half unit, 12/2 in two fingers: S D S
-set nhalf  [device sky130::sky130_fd_pr__nfet_01v8_lvt nhalf w 6 l 2 nf 2 guard 0 botc 0]
-# PMOS load unit, 100/0.5 in ten fingers
-set punit  [device sky130::sky130_fd_pr__pfet_01v8 punit w 10 l 0.5 nf 10 guard 0 botc 0]
+# Wide fingers keep the models near the schematic's single wide devices. A
+# 6 um NMOS finger carries 7 % less current than 72 um at the same bias, and
+# a 10 um PMOS finger 8 % more than 100 um.
+# NMOS half unit, 12/2 in one finger
+set nhalf  [device sky130::sky130_fd_pr__nfet_01v8_lvt nhalf w 12 l 2 nf 1 guard 0 botc 0]
+# PMOS load unit, 100/0.5 in four fingers
+set punit  [device sky130::sky130_fd_pr__pfet_01v8 punit w 25 l 0.5 nf 4 guard 0 botc 0]
 # Rc shorting switch, 96/0.5 in eight fingers
 set nswitch [device sky130::sky130_fd_pr__nfet_01v8_lvt nswitch w 12 l 0.5 nf 8 guard 0 botc 0]
 # Poly resistor segments
@@ -161,39 +180,35 @@ array set nslot {
     X  {vss vss}
 }
 
-# Rows from the bottom. Each pair is common-centroid within its row, the
-# output pair across its two rows.
+# Rows from the bottom, every pair common-centroid in its own blocks
 set main_ff   {Ap Am Dm Dp Dp Dm Am Ap}
 set minus_one {Bp Bm Cm Cp Cp Cm Bm Bp}
 set cm_pair   {Ep Em Fm Fp Fp Fm Em Ep}
 set sink      {Hp Hm Hm Hp}
-set out_row   {Gp Gm Gm Gp Gp Gm Gm Gp Gp Gm Gm Gp Gp Gm Gm Gp Gp Gm}
+set out       {Gp Gm Gm Gp}
 set nmos_rows [list \
-    [concat $main_ff $main_ff] \
-    [concat $main_ff $minus_one] \
-    [concat $minus_one $minus_one] \
-    [concat $cm_pair $sink $sink] \
-    [concat $sink $sink $sink $sink] \
-    $out_row \
-    [lreverse $out_row]]
+    [concat $main_ff $main_ff $main_ff] \
+    [concat $minus_one $minus_one $minus_one] \
+    [concat $sink $sink $cm_pair $sink $sink] \
+    [concat $out $out $sink $sink $out $out] \
+    [concat $out $out $out $out $out]]
 
-# PMOS rows from the bottom, by drain net; X is a dummy on vdd
-set pmos_rows {
-    {n1p n1m n1m n1p n1p n1m n1m n1p}
-    {n1p n1m n1m n1p n1p n1m n1m n1p}
-    {fpp fpm fpm fpp fpp fpm fpm fpp}
-    {fpp fpm fpm fpp outp outm outm outp}
-    {outp outm outm outp outp outm outm outp}
-    {outp outm outm outp outp outm outm outp}
-    {outp outm outm mdet outp outp outm}
-}
+# PMOS rows from the bottom, by drain net; X is a dummy on vdd. The last row
+# holds the odd output unit of each side and the mode-sense unit.
+set n1   {n1p n1m n1m n1p}
+set fp   {fpp fpm fpm fpp}
+set load {outp outm outm outp}
+set pmos_rows [list \
+    [concat $n1 $n1 $fp $n1 $n1] \
+    [concat $load $fp $load $fp $load] \
+    [concat $load $load outp mdet outm $load]]
 
-set n_pitch     5.6
-set n_row_pitch 10.8
-set p_pitch     9.2
-set p_row_pitch 12.6
+set n_pitch     3.8
+set n_row_pitch 16.6
+set p_pitch     4.4
+set p_row_pitch 27.6
 set array_x0    77.0
-set array_mid   [expr {$array_x0 + 10*$n_pitch}]
+set array_mid   [expr {$array_x0 + 13*$n_pitch}]
 
 # One row of units. Over the devices run metal 2 tracks for the source and
 # each drain net, above them the gate tracks. Tracks run left to the trunks.
@@ -201,15 +216,14 @@ proc unit_row {kind codes y} {
     global nslot n_pitch p_pitch array_mid nhalf punit
     if {$kind eq "n"} {
         set cell $nhalf; set pitch $n_pitch; set supply vss
-        set strips {-2.29 0 2.29}
-        set track_y0 -2.75; set gate_y0 3.75
-        set bar {-2.125 3.005 2.125 3.235}
+        set strips {-1.145 1.145}
+        set track_y0 -5.75; set gate_y0 6.75
+        set bar {-0.98 6.005 0.98 6.235}
     } else {
         set cell $punit; set pitch $p_pitch; set supply vdd
-        set strips {}
-        for {set k 0} {$k <= 10} {incr k} { lappend strips [expr {-3.95 + 0.79*$k}] }
-        set track_y0 -4.75; set gate_y0 5.75
-        set bar {-3.785 5.025 3.785 5.255}
+        set strips {-1.58 -0.79 0 0.79 1.58}
+        set track_y0 -12.25; set gate_y0 13.25
+        set bar {-1.415 12.525 1.415 12.755}
     }
     set codes [concat X $codes X]
     set n [llength $codes]
@@ -273,46 +287,46 @@ proc unit_row {kind codes y} {
 }
 
 # NMOS array and its substrate ring
-set n_y0 8.0
+set n_y0 10.0
 set vss_tracks {}
 set r 0
 foreach row $nmos_rows {
     lappend vss_tracks {*}[unit_row n $row [expr {$n_y0 + $r*$n_row_pitch}]]
     incr r
 }
-set n_width   [expr {20*$n_pitch}]
+set n_width   [expr {26*$n_pitch}]
 set n_ring_x1 [expr {$array_mid - $n_width/2.0 - 1.5}]
 set n_ring_x2 [expr {$array_mid + $n_width/2.0 + 1.5}]
-set n_ring_y1 [expr {$n_y0 - 3.335 - 1.5}]
-set n_ring_y2 [expr {$n_y0 + 6*$n_row_pitch + 7.5}]
+set n_ring_y1 [expr {$n_y0 - 6.335 - 1.5}]
+set n_ring_y2 [expr {$n_y0 + ([llength $nmos_rows]-1)*$n_row_pitch + 11.2}]
 ring $n_ring_x1 $n_ring_y1 $n_ring_x2 $n_ring_y2 0.6 psc
 
 # Tap strips between the rows hold every diffusion within the latch-up
 # distance of a tap. They join the ring on local interconnect only, so the
 # gate risers cross them freely.
 for {set r 0} {$r < [llength $nmos_rows] - 1} {incr r} {
-    hwire psc [expr {$n_y0 + $r*$n_row_pitch + 5.4}] $n_ring_x1 $n_ring_x2 0.5
+    tap_strip [expr {$n_y0 + $r*$n_row_pitch + 7.2}] $n_ring_x1 $n_ring_x2 0.5 psc
 }
 foreach y $vss_tracks { via1 [expr {$n_ring_x1 + 0.3}] $y }
 
 # PMOS array in one n-well with its tap ring
 set p_ring_y1 [expr {$n_ring_y2 + 3.0}]
-set p_y0      [expr {$p_ring_y1 + 0.6 + 1.5 + 5.49}]
+set p_y0      [expr {$p_ring_y1 + 0.6 + 1.5 + 12.99}]
 set vdd_tracks {}
 set r 0
 foreach row $pmos_rows {
     lappend vdd_tracks {*}[unit_row p $row [expr {$p_y0 + $r*$p_row_pitch}]]
     incr r
 }
-set p_width   [expr {10*$p_pitch}]
+set p_width   [expr {22*$p_pitch}]
 set p_ring_x1 [expr {$array_mid - $p_width/2.0 - 1.5}]
 set p_ring_x2 [expr {$array_mid + $p_width/2.0 + 1.5}]
-set p_ring_y2 [expr {$p_y0 + 6*$p_row_pitch + 7.8}]
+set p_ring_y2 [expr {$p_y0 + ([llength $pmos_rows]-1)*$p_row_pitch + 15.3}]
 rect nwell [expr {$p_ring_x1 - 0.4}] [expr {$p_ring_y1 - 0.4}] \
            [expr {$p_ring_x2 + 0.4}] [expr {$p_ring_y2 + 0.4}]
 ring $p_ring_x1 $p_ring_y1 $p_ring_x2 $p_ring_y2 0.6 nsc
 for {set r 0} {$r < [llength $pmos_rows] - 1} {incr r} {
-    hwire nsc [expr {$p_y0 + $r*$p_row_pitch + 6.2}] $p_ring_x1 $p_ring_x2 0.5
+    tap_strip [expr {$p_y0 + $r*$p_row_pitch + 13.5}] $p_ring_x1 $p_ring_x2 0.5 nsc
 }
 foreach y $vdd_tracks { via1 [expr {$p_ring_x1 + 0.3}] $y }
 
