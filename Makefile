@@ -37,6 +37,10 @@ $(OTA_GDS): layout/ota.tcl
 	OTA_GDS=$@ $(MAGIC) layout/ota.tcl > $(dir $@)magic.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 $(dir $@)magic.log >&2; exit 1; }
 
+# The committed picture is remade from the drawn layout, never by hand
+layout-figure: $(OTA_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_GDS) doc/figures/ota_layout.png
+
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl
 	signoff sim $(CONFIG) ac --corner tt
