@@ -124,10 +124,12 @@ set cdet   [device sky130::sky130_fd_pr__cap_mim_m3_1 cdet w 30 l 30]
 # ============================================================================
 
 # Vertical metal 3 trunks in two zones. The left zone serves the passives and
-# the switch, the right zone the transistor arrays and the capacitors above
-# them. Nets in both zones are joined by links under the layout.
-set left_nets  {vss vdd n1p n1m rcp rcm mp mm outp outm cmo mdet}
-set right_nets {vss vdd vbp cmi cmo inp inm n1p n1m fpp fpm outp outm mp mm mdet}
+# the switches, the right zone the transistor arrays and the capacitors above
+# them. Nets in both zones are joined by links under the layout. Each pair
+# sits side by side between nets that carry no differential signal, so both
+# of its trunks see the same neighbours.
+set left_nets  {vss n1p n1m vdd rcp rcm mdet mp mm cmo outp outm}
+set right_nets {vss inp inm vdd n1p n1m vbp fpp fpm cmi outp outm cmo mp mm mdet}
 set trunk_pitch 1.0
 set x_left0     40.5
 set x_right0    [expr {$x_left0 + [llength $left_nets]*$trunk_pitch + 1.0}]
@@ -210,6 +212,23 @@ set p_row_pitch 27.6
 set array_x0    77.0
 set array_mid   [expr {$array_x0 + 13*$n_pitch}]
 
+# Track order with each p net mirrored about the shared nets by its m twin,
+# so both sides of a pair see the same neighbours
+proc mirrored {nets} {
+    set plus {}; set minus {}; set shared {}
+    foreach net $nets {
+        set twin [regsub {p$} $net m]
+        if {$twin ne $net && [lsearch $nets $twin] >= 0} {
+            lappend plus $net; lappend minus $twin
+        } elseif {[regexp {m$} $net] && [lsearch $nets [regsub {m$} $net p]] >= 0} {
+            continue
+        } else {
+            lappend shared $net
+        }
+    }
+    return [concat [lreverse $plus] $shared $minus]
+}
+
 # One row of units. Over the devices run metal 2 tracks for the source and
 # each drain net, above them the gate tracks. Tracks run left to the trunks.
 proc unit_row {kind codes y} {
@@ -251,11 +270,16 @@ proc unit_row {kind codes y} {
         if {$drain ne $supply && [lsearch $drains $drain] < 0} { lappend drains $drain }
         if {[lsearch $gates $gate] < 0} { lappend gates $gate }
     }
-    set track($supply) [expr {$y + $track_y0}]
-    set k 1
-    foreach net $drains { set track($net) [expr {$y + $track_y0 + $k}]; incr k }
     set k 0
-    foreach net $gates { set gtrack($net) [expr {$y + $gate_y0 + 0.8*$k}]; incr k }
+    foreach net [mirrored [concat $supply $drains]] {
+        set track($net) [expr {$y + $track_y0 + $k}]
+        incr k
+    }
+    set k 0
+    foreach net [mirrored $gates] {
+        set gtrack($net) [expr {$y + $gate_y0 + 0.8*$k}]
+        incr k
+    }
 
     # devices and drops
     set reach($supply) 0
@@ -337,7 +361,8 @@ set top_y [expr {$p_ring_y2 + 0.4}]
 # ============================================================================
 
 # Two columns mirrored about the channel, one over the arrays and one over
-# the passives. The kit's metal 4 strap to the bottom plate faces away from
+# the passives. The detector units, whose bottom plates carry no
+# differential signal, sit over the input rows. The kit's metal 4 strap to the bottom plate faces away from
 # the channel, so the left column is flipped.
 proc cap_unit {zone cx cy side top bottom} {
     global cmill cdet
@@ -365,8 +390,8 @@ proc cap_unit {zone cx cy side top bottom} {
 
 set cap_pitch  33.0
 set cap_y0     [expr {$top_y - 17.0}]
-set left_caps  {{30 outp cmo} {29 mp outp} {29 mm outm} {29 mp outp} {29 mm outm}}
-set right_caps {{30 outm cmo} {29 mm outm} {29 mp outp} {29 mm outm} {29 mp outp}}
+set left_caps  {{29 mm outm} {29 mp outp} {29 mm outm} {29 mp outp} {30 outp cmo}}
+set right_caps {{29 mp outp} {29 mm outm} {29 mp outp} {29 mm outm} {30 outm cmo}}
 set k 0
 foreach lc $left_caps rc $right_caps {
     set cy [expr {$cap_y0 - $k*$cap_pitch}]
