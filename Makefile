@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG  := signoff/biquad.toml
 CORNER  ?= tt
 BENCH   ?= ac
@@ -11,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl layout layout-figure demo sim corners unit test signoff gmid clean
+.PHONY: all deps ctrl layout layout-figure demo sim corners unit test signoff signoff-ota gmid clean
 
 all: ctrl
 
@@ -65,7 +66,14 @@ signoff: ctrl
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
 	    { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
 
-test: unit signoff
+# The drawn OTA core has no open items, so only PASS is accepted
+signoff-ota: layout
+	mkdir -p build
+	signoff run signoff/ota.toml 2>&1 | tee build/signoff_ota.log
+	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
+
+test: unit signoff signoff-ota
 
 # ---- gm/ID tables ------------------------------------------------------------------
 gmid:

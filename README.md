@@ -10,8 +10,9 @@ wakes the filter from a power-down state. A self-biased β-multiplier sets the
 OTA current and the common-mode level, so the OTA transconductance tracks the
 filter's resistors.
 
-The circuit exists as transistors at schematic level. The OTA core is not
-drawn yet, and every figure below comes from the schematic.
+The circuit exists as transistors at schematic level, and the OTA core is
+also drawn (section 4). The filter figures in section 3 still come from the
+schematic.
 
 ## 1 Block diagram
 
@@ -105,7 +106,50 @@ The gain of both modes at tt is plotted below. The plot was made by
 
 ![Filter gain at tt, schematic](doc/figures/bode_tt.png)
 
-## 4 Use
+## 4 OTA core layout
+
+The OTA core is drawn by layout/ota.tcl, a Magic script that places the kit's
+own device cells and wires them on a fixed track plan. `make layout` writes
+build/layout/ota.gds, and `make signoff-ota` judges it with
+signoff/ota.toml at tt, slow and fast.
+
+Every NMOS pair is built from half units of 12/2 in one finger, placed
+common-centroid within its row with a dummy at each row end. The PMOS loads
+are units of 100/0.5 in four fingers, in rows of the same centroid pattern.
+Both arrays have tap rings and tap strips between rows. The two Rc switches
+sit in isolated p-wells tied to their sources. The MIM units stand in two
+columns mirrored about a channel of metal 3 trunks, one over the arrays and
+one over the resistors. The ports are labelled on the trunks.
+
+Results of `signoff run signoff/ota.toml` on the extracted layout
+(capacitance only) are given in the following table, with the schematic for
+comparison.
+
+| Figure                      | tt     | slow   | fast   | Unit |
+|-----------------------------|--------|--------|--------|------|
+| ota_gbw_full_mhz, extracted | 16.48  | 15.41  | 17.38  | MHz  |
+| ota_gbw_full_mhz, schematic | 17.40  | 16.30  | 18.33  | MHz  |
+| area                        | 31990  |        |        | µm²  |
+| wiring capacitance, total   | 4590   |        |        | fF   |
+
+The gbw_full row requires at least 15 MHz. Magic's DRC, the kit's KLayout
+deck and netgen's LVS are clean. The wiring capacitance of the signal pairs is
+listed in the following table. The mp and mm figures include about 74 fF that
+Magic extracts between the plates of each kit MIM unit, in parallel with Cc.
+
+| Net pair   | p side | m side | Unit |
+|------------|--------|--------|------|
+| n1p, n1m   | 355    | 350    | fF   |
+| mp, mm     | 418    | 419    | fF   |
+| outp, outm | 961    | 934    | fF   |
+
+The picture below was rendered from build/layout/ota.gds by
+`make layout-figure` (scripts/plot_layout.py). The MIM plates are drawn
+hollow.
+
+![OTA core layout](doc/figures/ota_layout.png)
+
+## 5 Use
 
 Two commands do all the set-up on a fresh machine. The first runs the filter
 at tt in both modes, prints its gain and cutoff figures and writes
@@ -128,7 +172,7 @@ The project needs ngspice, Yosys and the machine's sign-off command
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
 failed is all on the pending list, which is the state of this design.
 
-## 5 Documents
+## 6 Documents
 
 doc/design_review.rst keeps the review of the plan and of the changes made
 since, with the testbench and tt figure of each finding. doc/failures/ holds
