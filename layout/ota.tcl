@@ -101,9 +101,11 @@ proc device {args} {
 # Device cells
 # ============================================================================
 
-# Wide fingers keep the models near the schematic's single wide devices. A
-# 6 um NMOS finger carries 7 % less current than 72 um at the same bias, and
-# a 10 um PMOS finger 8 % more than 100 um.
+# Wide fingers keep the models near the schematic's single wide devices. In
+# a lone-device operating point at ss and 0 C, a 6 um NMOS finger carried 7 %
+# less current per width than a 72 um one at the same bias, and a 10 um PMOS
+# finger 8 % more than a 100 um one.
+
 # NMOS half unit, 12/2 in one finger
 set nhalf  [device sky130::sky130_fd_pr__nfet_01v8_lvt nhalf w 12 l 2 nf 1 guard 0 botc 0]
 # PMOS load unit, 100/0.5 in four fingers
