@@ -121,9 +121,10 @@ sit in isolated p-wells tied to their sources. The MIM units stand in two
 columns mirrored about a channel of metal 3 trunks, one over the arrays and
 one over the resistors. The ports are labelled on the trunks.
 
-Results of `signoff run signoff/ota.toml` on the extracted layout
-(capacitance only) are given in the following table, with the schematic for
-comparison.
+The following table gives the OTA testbench's GBW at each corner from
+`signoff sim signoff/ota.toml ota --corner CORNER` on the extracted layout
+(capacitance only), and with `--schematic` for comparison. The area and the
+wiring capacitance are from `signoff run signoff/ota.toml`.
 
 | Figure                      | tt     | slow   | fast   | Unit |
 |-----------------------------|--------|--------|--------|------|
