@@ -106,7 +106,8 @@ proc device {args} {
 # less current per width than a 72 um one at the same bias, and a 10 um PMOS
 # finger 8 % more than a 100 um one.
 
-# NMOS half unit, 12/2 in one finger
+# NMOS half units in one finger, 14/2 for the first stage and 12/2 elsewhere
+set nfirst [device sky130::sky130_fd_pr__nfet_01v8_lvt nfirst w 14 l 2 nf 1 guard 0 botc 0]
 set nhalf  [device sky130::sky130_fd_pr__nfet_01v8_lvt nhalf w 12 l 2 nf 1 guard 0 botc 0]
 # PMOS load unit, 100/0.5 in four fingers
 set punit  [device sky130::sky130_fd_pr__pfet_01v8 punit w 25 l 0.5 nf 4 guard 0 botc 0]
@@ -184,35 +185,41 @@ array set nslot {
     X  {vss vss}
 }
 
-# Rows from the bottom, every pair common-centroid in its own blocks
+# Rows from the bottom, every pair common-centroid in its own blocks. The
+# first-stage rows (A to D) use the 14/2 cell, the others the 12/2 cell.
 set main_ff   {Ap Am Dm Dp Dp Dm Am Ap}
 set minus_one {Bp Bm Cm Cp Cp Cm Bm Bp}
 set cm_pair   {Ep Em Fm Fp Fp Fm Em Ep}
 set sink      {Hp Hm Hm Hp}
 set out       {Gp Gm Gm Gp}
 set nmos_rows [list \
-    [concat $main_ff $main_ff $main_ff] \
-    [concat $minus_one $minus_one $minus_one] \
-    [concat $sink $sink $cm_pair $sink $sink] \
-    [concat $out $out $sink $sink $out $out] \
-    [concat $out $out $out $out $out]]
+    w [concat $main_ff $main_ff $main_ff $main_ff] \
+    w [concat $minus_one $minus_one $minus_one $minus_one] \
+    n [concat $out $sink $cm_pair $sink $out] \
+    n [concat $sink $out $sink $out $out $sink $out $sink]]
 
-# PMOS rows from the bottom, by drain net; X is a dummy on vdd. The last row
+# PMOS rows from the bottom, by drain net; X is a dummy on vdd. The upper row
 # holds the odd output unit of each side and the mode-sense unit.
 set n1   {n1p n1m n1m n1p}
 set fp   {fpp fpm fpm fpp}
 set load {outp outm outm outp}
 set pmos_rows [list \
-    [concat $n1 $n1 $fp $n1 $n1] \
-    [concat $load $fp $load $fp $load] \
-    [concat $load $load outp mdet outm $load]]
+    [concat $n1 $n1 $fp $n1 $fp $n1 $n1] \
+    [concat $load $fp $load outp mdet outm $load $fp $load]]
 
 set n_pitch     3.8
-set n_row_pitch 16.6
 set p_pitch     4.4
 set p_row_pitch 27.6
 set array_x0    77.0
-set array_mid   [expr {$array_x0 + 13*$n_pitch}]
+set n_slots     0
+foreach {kind row} $nmos_rows { set n_slots [expr {max($n_slots, [llength $row] + 2)}] }
+set p_slots     0
+foreach row $pmos_rows { set p_slots [expr {max($p_slots, [llength $row] + 2)}] }
+set array_mid   [expr {$array_x0 + $n_slots*$n_pitch/2.0}]
+
+# Half height of each NMOS cell above its origin. Rows are spaced by both
+# half heights plus 4.6 for the gate tracks.
+array set n_half {w 7.0 n 6.0}
 
 # Track order with each p net mirrored about the shared nets by its m twin,
 # so both sides of a pair see the same neighbours
@@ -234,8 +241,13 @@ proc mirrored {nets} {
 # One row of units. Over the devices run metal 2 tracks for the source and
 # each drain net, above them the gate tracks. Tracks run left to the trunks.
 proc unit_row {kind codes y} {
-    global nslot n_pitch p_pitch array_mid nhalf punit
-    if {$kind eq "n"} {
+    global nslot n_pitch p_pitch array_mid nhalf nfirst punit
+    if {$kind eq "w"} {
+        set cell $nfirst; set pitch $n_pitch; set supply vss
+        set strips {-1.145 1.145}
+        set track_y0 -5.75; set gate_y0 7.75
+        set bar {-0.98 7.005 0.98 7.235}
+    } elseif {$kind eq "n"} {
         set cell $nhalf; set pitch $n_pitch; set supply vss
         set strips {-1.145 1.145}
         set track_y0 -5.75; set gate_y0 6.75
@@ -254,7 +266,7 @@ proc unit_row {kind codes y} {
     set i 0
     foreach code $codes {
         set x [expr {$array_mid + ($i - ($n-1)/2.0)*$pitch}]
-        if {$kind eq "n"} {
+        if {$kind ne "p"} {
             lassign $nslot($code) drain gate
         } elseif {$code eq "X"} {
             set drain vdd; set gate vdd
@@ -315,23 +327,30 @@ proc unit_row {kind codes y} {
 # NMOS array and its substrate ring
 set n_y0 10.0
 set vss_tracks {}
-set r 0
-foreach row $nmos_rows {
-    lappend vss_tracks {*}[unit_row n $row [expr {$n_y0 + $r*$n_row_pitch}]]
-    incr r
+set strip_ys {}
+set y $n_y0
+set last ""
+foreach {kind row} $nmos_rows {
+    if {$last ne ""} {
+        lappend strip_ys [expr {$y + $n_half($last) + 1.2}]
+        set y [expr {$y + $n_half($last) + $n_half($kind) + 4.6}]
+    } else {
+        set n_ring_y1 [expr {$y - $n_half($kind) - 0.335 - 1.5}]
+    }
+    lappend vss_tracks {*}[unit_row $kind $row $y]
+    set last $kind
 }
-set n_width   [expr {26*$n_pitch}]
+set n_width   [expr {$n_slots*$n_pitch}]
 set n_ring_x1 [expr {$array_mid - $n_width/2.0 - 1.5}]
 set n_ring_x2 [expr {$array_mid + $n_width/2.0 + 1.5}]
-set n_ring_y1 [expr {$n_y0 - 6.335 - 1.5}]
-set n_ring_y2 [expr {$n_y0 + ([llength $nmos_rows]-1)*$n_row_pitch + 11.2}]
+set n_ring_y2 [expr {$y + $n_half($last) + 5.2}]
 ring $n_ring_x1 $n_ring_y1 $n_ring_x2 $n_ring_y2 0.6 psc
 
 # Tap strips between the rows hold every diffusion within the latch-up
 # distance of a tap. They join the ring on local interconnect only, so the
 # gate risers cross them freely.
-for {set r 0} {$r < [llength $nmos_rows] - 1} {incr r} {
-    tap_strip [expr {$n_y0 + $r*$n_row_pitch + 7.2}] $n_ring_x1 $n_ring_x2 0.5 psc
+foreach ys $strip_ys {
+    tap_strip $ys $n_ring_x1 $n_ring_x2 0.5 psc
 }
 foreach y $vss_tracks { via1 [expr {$n_ring_x1 + 0.3}] $y }
 
@@ -344,7 +363,7 @@ foreach row $pmos_rows {
     lappend vdd_tracks {*}[unit_row p $row [expr {$p_y0 + $r*$p_row_pitch}]]
     incr r
 }
-set p_width   [expr {22*$p_pitch}]
+set p_width   [expr {$p_slots*$p_pitch}]
 set p_ring_x1 [expr {$array_mid - $p_width/2.0 - 1.5}]
 set p_ring_x2 [expr {$array_mid + $p_width/2.0 + 1.5}]
 set p_ring_y2 [expr {$p_y0 + ([llength $pmos_rows]-1)*$p_row_pitch + 15.3}]
@@ -362,10 +381,10 @@ set top_y [expr {$p_ring_y2 + 0.4}]
 # MIM capacitors
 # ============================================================================
 
-# Two columns mirrored about the channel, one over the arrays and one over
-# the passives. The detector units, whose bottom plates carry no
-# differential signal, sit over the input rows. The kit's metal 4 strap to the bottom plate faces away from
-# the channel, so the left column is flipped.
+# One column over the passives and two over the arrays, in rows of equal
+# height. The detector units, whose bottom plates carry no differential
+# signal, sit over the input rows. The kit's metal 4 strap to the bottom
+# plate faces away from the channel, so the left column is flipped.
 proc cap_unit {zone cx cy side top bottom} {
     global cmill cdet
     set cell [expr {$side == 29 ? $cmill : $cdet}]
@@ -390,16 +409,59 @@ proc cap_unit {zone cx cy side top bottom} {
     strap4 $zone $bottom $x_via $yb
 }
 
+# The outer column reaches the trunks through the gaps between the rows of
+# the inner one, top plate in the gap above and bottom plate in the gap below.
+proc cap_outer {cx cy side top bottom y_top y_bottom} {
+    global cmill cdet
+    set cell [expr {$side == 29 ? $cmill : $cdet}]
+    set h [expr {$side / 2.0}]
+    place $cell $cx $cy
+    set x [expr {$cx - $h + 0.6}]
+    vwire m4 $x [expr {$cy + $h - 1.0}] [expr {$y_top + 0.3}] 0.6
+    strap4 R $top [expr {$x + 0.3}] $y_top
+    vwire m3 $x [expr {$cy - $h + 1.0}] $y_bottom 0.6
+    via3 $x $y_bottom
+    strap4 R $bottom [expr {$x + 0.3}] $y_bottom
+}
+
+# Metal 4 edge of a unit above or below its centre
+proc plate_edge {side} { return [expr {$side / 2.0 + 0.14}] }
+
 set cap_pitch  33.0
 set cap_y0     [expr {$top_y - 17.0}]
-set left_caps  {{29 mm outm} {29 mp outp} {29 mm outm} {29 mp outp} {30 outp cmo}}
-set right_caps {{29 mp outp} {29 mm outm} {29 mp outp} {29 mm outm} {30 outm cmo}}
+set left_caps  {{29 mm outm} {29 mp outp} {29 mm outm} {29 mp outp}}
+set inner_caps {{29 mp outp} {29 mm outm} {29 mp outp} {30 outm cmo}}
+set outer_caps {{29 mm outm} {29 mp outp} {29 mm outm} {30 outp cmo}}
+set x_inner    [expr {$channel_right + 24.0}]
+set x_outer    [expr {$x_inner + $cap_pitch}]
 set k 0
-foreach lc $left_caps rc $right_caps {
+foreach lc $left_caps ic $inner_caps {
     set cy [expr {$cap_y0 - $k*$cap_pitch}]
     cap_unit L 20.0 $cy {*}$lc
-    cap_unit R [expr {$channel_right + 24.0}] $cy {*}$rc
+    cap_unit R $x_inner $cy {*}$ic
     incr k
+}
+
+# Outer straps sit 0.6 either side of the middle of each gap
+set rows [llength $outer_caps]
+for {set k 0} {$k < $rows} {incr k} {
+    set cy   [expr {$cap_y0 - $k*$cap_pitch}]
+    set side [lindex $outer_caps $k 0]
+    if {$k == 0} {
+        set y_top [expr {$cy + [plate_edge $side] + 1.26}]
+    } else {
+        set above [lindex $outer_caps [expr {$k-1}] 0]
+        set mid [expr {($cy + [plate_edge $side] + $cy + $cap_pitch - [plate_edge $above]) / 2.0}]
+        set y_top [expr {$mid - 0.6}]
+    }
+    if {$k == $rows - 1} {
+        set y_bottom [expr {$cy - [plate_edge $side] - 1.26}]
+    } else {
+        set below [lindex $outer_caps [expr {$k+1}] 0]
+        set mid [expr {($cy - [plate_edge $side] + $cy - $cap_pitch + [plate_edge $below]) / 2.0}]
+        set y_bottom [expr {$mid + 0.6}]
+    }
+    cap_outer $x_outer $cy {*}[lindex $outer_caps $k] $y_top $y_bottom
 }
 
 # ============================================================================
