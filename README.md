@@ -113,36 +113,56 @@ own device cells and wires them on a fixed track plan. `make layout` writes
 build/layout/ota.gds, and `make signoff-ota` judges it with
 signoff/ota.toml at tt, slow and fast.
 
-Every NMOS pair is built from half units of 12/2 in one finger, placed
-common-centroid within its row with a dummy at each row end. The PMOS loads
-are units of 100/0.5 in four fingers, in rows of the same centroid pattern.
+Every NMOS pair is built from half units in one finger, 14/2 for the
+main, feedforward and -1 stages and 12/2 for the cross-coupled pair, the
+output inverters and the CM error sinks. The halves of each pair are placed
+common-centroid within their row, with a dummy at each row end, and LVS
+merges them into the schematic's devices. The PMOS loads are units of
+100/0.5 in four fingers, in two rows of the same centroid pattern. The
+following table gives the unit count of each group.
+
+| Group                           | Unit     | Units per side |
+|---------------------------------|----------|----------------|
+| main and feedforward inverters  | 14/2     | 8 each         |
+| -1 stage inverter and diode     | 14/2     | 8 each         |
+| cross-coupled CM pair           | 12/2     | 2 each         |
+| output inverters                | 12/2     | 12             |
+| CM error sinks                  | 12/2     | 12             |
+| loads on n1                     | 100/0.5  | 10             |
+| loads on the -1 stage           | 100/0.5  | 8              |
+| output loads                    | 100/0.5  | 9              |
+| mode-sense load                 | 100/0.5  | 1 (shared)     |
+| Miller Cc                       | 29 x 29  | 5              |
+
 Both arrays have tap rings and tap strips between rows. The two Rc switches
-sit in isolated p-wells tied to their sources. The MIM units stand in two
-columns mirrored about a channel of metal 3 trunks, one over the arrays and
-one over the resistors. The ports are labelled on the trunks.
+sit in isolated p-wells tied to their sources. The MIM units stand in rows
+of three, one column over the resistors and two over the arrays, on either
+side of a channel of metal 3 trunks. The outer column reaches the trunks
+through the gaps between the rows. The ports are labelled on the trunks.
 
 The following table gives the OTA testbench's GBW at each corner from
 `signoff sim signoff/ota.toml ota --corner CORNER` on the extracted layout
 (capacitance only), and with `--schematic` for comparison. The area and the
-wiring capacitance are from `signoff run signoff/ota.toml`.
+total wiring capacitance are from `signoff run signoff/ota.toml`.
 
 | Figure                      | tt     | slow   | fast   | Unit |
 |-----------------------------|--------|--------|--------|------|
-| ota_gbw_full_mhz, extracted | 16.48  | 15.41  | 17.38  | MHz  |
-| ota_gbw_full_mhz, schematic | 17.40  | 16.30  | 18.33  | MHz  |
-| area                        | 31990  |        |        | µm²  |
-| wiring capacitance, total   | 4590   |        |        | fF   |
+| ota_gbw_full_mhz, extracted | 19.58  | 18.34  | 20.60  | MHz  |
+| ota_gbw_full_mhz, schematic | 20.62  | 19.34  | 21.68  | MHz  |
+| area                        | 29545  |        |        | µm²  |
+| wiring capacitance, total   | 4890   |        |        | fF   |
 
 The gbw_full row requires at least 15 MHz. Magic's DRC, the kit's KLayout
-deck and netgen's LVS are clean. The wiring capacitance of the signal pairs is
-listed in the following table. The mp and mm figures include about 74 fF that
-Magic extracts between the plates of each kit MIM unit, in parallel with Cc.
+deck and netgen's LVS are clean. The wiring capacitance of the signal pairs,
+summed per net from the extracted netlist of `signoff extract`, is listed in
+the following table. The mp and mm figures include about 75 fF that Magic
+extracts between the plates of each kit MIM unit, in parallel with Cc.
 
 | Net pair   | p side | m side | Unit |
 |------------|--------|--------|------|
-| n1p, n1m   | 355    | 350    | fF   |
-| mp, mm     | 418    | 419    | fF   |
-| outp, outm | 961    | 934    | fF   |
+| n1p, n1m   | 397    | 398    | fF   |
+| mp, mm     | 496    | 502    | fF   |
+| outp, outm | 1026   | 1001   | fF   |
 
 The picture below was rendered from build/layout/ota.gds by
 `make layout-figure` (scripts/plot_layout.py). The MIM plates are drawn
