@@ -43,15 +43,15 @@ layout-figure: $(OTA_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_GDS) doc/figures/ota_layout.png
 
 # ---- main job: the filter at tt in both modes ---------------------------------
-demo: deps ctrl
+demo: deps ctrl layout
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) scripts/plot_bode.py $(SIMRUN).ac/spec/ac/tt build/bode_tt.png
 
 # ---- one testbench at one corner ----------------------------------------------
-sim: ctrl
+sim: ctrl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-corners: ctrl
+corners: ctrl layout
 	for corner in tt slow fast; do \
 	    signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; \
 	done
@@ -60,7 +60,7 @@ corners: ctrl
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
