@@ -19,3 +19,16 @@ rsm  sm inm 100
 rpin level out 1k
 cpin out 0 10f
 .ends pin
+
+* ---- next stage --------------------------------------------------------------------
+* The input of an identical section: its R1 banks into virtual grounds held at
+* vcm, switched by its own control logic, and 2 pF on each output. The banks
+* follow the mode, so the load changes with it as it does on the chip.
+.subckt nextstage outp outm vcm en mode vdd vss
+xlogic en mode en_i en_b full full_b vdd vss ctrl
+evg    vg vss vcm vss 1
+xrp    outp vg full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
+xrm    outm vg full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
+cp     outp vss 2p
+cm     outm vss 2p
+.ends nextstage
