@@ -11,7 +11,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl demo sim corners unit test signoff gmid clean
+.PHONY: all deps ctrl demo sim corners crossings unit test signoff gmid clean
 
 all: ctrl
 
@@ -38,6 +38,13 @@ corners: ctrl
 	for corner in tt slow fast; do \
 	    signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; \
 	done
+
+# ---- crossings of the corners, outside CI ------------------------------------------
+# CROSSINGS_FLAGS narrows a trial run, for example --bench ac --crossing ss_hot_high
+CROSSINGS_FLAGS ?=
+
+crossings: ctrl
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
 
 # ---- tests that CI runs ---------------------------------------------------------
 unit: deps
