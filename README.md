@@ -100,6 +100,27 @@ Every open item stands in signoff/pending with its figure and reason, and
 own configuration and test wakes from a short disable and from outputs held
 at vdd.
 
+The project's configuration also holds the rows of the following table,
+which were run one testbench at a time with `signoff sim` on the schematic.
+mode_settle changes the mode while the filter runs with 0.1 V of DC input,
+full to low power and back, and takes the worse settling to 1 % of each
+mode's output. The mismatch rows run 20 fixed-seed samples at each of tt,
+slow and fast. mismatch_gain is the DC gain from a transient after the wake,
+the mode furthest from 0 dB, so a latched sample fails it. mismatch_polarity
+counts the modes in which a third OTA, measured alone, has its DC gain
+reversed by the first stage's cross-coupled CM pair.
+
+| Row               | Limit       | tt      | slow    | fast    | Unit |
+|-------------------|-------------|---------|---------|---------|------|
+| mode_settle       | at most 50  | 0.27    | 0.35    | 0.28    | µs   |
+| mismatch_gain     | -0.4 to 0.4 | -0.072  | -0.077  | -0.070  | dB   |
+| mismatch_polarity | at most 0   | 0       | 0       | 0       |      |
+
+Over those samples the OTA alone kept at least 53.0 dB of DC gain, and its
+first-stage gain stayed between 32.3 dB and 36.4 dB. The untrimmed
+differential output offset, which the specification does not bound, reached
+9.5 mV.
+
 The gain of both modes at tt is plotted below. The plot was made by
 `make demo` (scripts/plot_bode.py on the ac testbench run, schematic).
 
@@ -123,6 +144,12 @@ and runs the sign-off:
 BENCH=noise CORNER=slow` runs one testbench at one corner, and `make gmid`
 sweeps the gm/ID tables of the kit devices at the three corners.
 
+`make crossings` runs the testbenches once at the crossings of the corners
+that the specification's ranges allow, on two cores, and writes
+doc/crossings.rst. Its configuration, scripts/crossings.toml, lies outside
+signoff/, so CI never runs it. A trial takes flags, for example
+`make crossings CROSSINGS_FLAGS="--bench ac --crossing ss_hot_high"`.
+
 The project needs ngspice, Yosys and the machine's sign-off command
 `signoff`, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
@@ -133,3 +160,5 @@ failed is all on the pending list, which is the state of this design.
 doc/design_review.rst keeps the review of the plan and of the changes made
 since, with the testbench and tt figure of each finding. doc/failures/ holds
 a short note for each design failure met on the way, with its cause and fix.
+doc/crossings.rst lists the figures at the crossings from the last
+`make crossings`.
