@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl layout layout-figure demo sim corners unit test signoff signoff-ota gmid clean
+.PHONY: all deps ctrl layout layout-figure demo sim corners crossings unit test signoff signoff-ota gmid clean
 
 all: ctrl
 
@@ -55,6 +55,13 @@ corners: ctrl layout
 	for corner in tt slow fast; do \
 	    signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; \
 	done
+
+# ---- crossings of the corners, outside CI ------------------------------------------
+# CROSSINGS_FLAGS narrows a trial run, for example --bench ac --crossing ss_hot_high
+CROSSINGS_FLAGS ?=
+
+crossings: ctrl
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
 
 # ---- tests that CI runs ---------------------------------------------------------
 unit: deps
