@@ -60,7 +60,7 @@ corners: ctrl layout
 # CROSSINGS_FLAGS narrows a trial run, for example --bench ac --crossing ss_hot_high
 CROSSINGS_FLAGS ?=
 
-crossings: ctrl
+crossings: ctrl layout
 	$(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
 
 # ---- tests that CI runs ---------------------------------------------------------
