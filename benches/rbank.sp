@@ -15,18 +15,22 @@ xrepf trip_full trip_full 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.
 ilp   vdd trip_lp 2u
 xrepl trip_lp trip_lp 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* Gate drivers, one per mode
+xgfull vdd 0   gn_full gp_full quiet_full vdd 0 gatedrive
+xglp   0   vdd gn_lp   gp_lp   quiet_lp   vdd 0 gatedrive
+
 * Banks under test
 * Both ends sit at the trip level. The ac source on b stands in for the
 * OTA's virtual ground, and a is ac ground.
 eaf af  0 trip_full 0 1
 ebf bf0 0 trip_full 0 1
 vbf bf bf0 dc 0 ac 1
-xfull af bf vdd 0 vdd 0 rbank
+xfull af bf gn_full gp_full quiet_full 0 rbank
 
 eal al  0 trip_lp 0 1
 ebl bl0 0 trip_lp 0 1
 vbl bl bl0 dc 0 ac 1
-xlp al bl 0 vdd vdd 0 rbank
+xlp al bl gn_lp gp_lp quiet_lp 0 rbank
 
 .control
 op

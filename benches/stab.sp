@@ -20,6 +20,7 @@ xmode mode_level mode pin
 * ---- control and bias -------------------------------------------------------------
 xctrl en mode en_i en_b full full_b vdd 0 ctrl
 xbias en_i en_b full full_b vbp vcm vdd 0 bias
+xgate full full_b gate_n gate_p quiet vdd 0 gatedrive
 
 * ---- OTA1 with its probes -----------------------------------------------------------
 xota1 x1p x1m o1p o1m vbp cmo1 cmi1 vdd 0 ota
@@ -29,10 +30,10 @@ ip1p  0 y1p dc 0 ac 0
 ip1m  0 y1m dc 0 ac 0 180
 vc1   cmi1 cmo1 dc 0 ac 0
 ic1   0 cmi1 dc 0 ac 0
-xr1p  inp x1m full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
-xr1m  inm x1p full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
-xrqp  y1p x1m full full_b vdd 0 rbank lunit=180 lpscale={lp_trim}
-xrqm  y1m x1p full full_b vdd 0 rbank lunit=180 lpscale={lp_trim}
+xr1p  inp x1m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr1m  inm x1p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xrqp  y1p x1m gate_n gate_p quiet 0 rbank lunit=180 lpscale={lp_trim}
+xrqm  y1m x1p gate_n gate_p quiet 0 rbank lunit=180 lpscale={lp_trim}
 xc1p  x1m y1p 0 carray
 xc1m  x1p y1m 0 carray
 
@@ -44,12 +45,12 @@ ip2p  0 outp dc 0 ac 0
 ip2m  0 outm dc 0 ac 0 180
 vc2   cmi2 cmo2 dc 0 ac 0
 ic2   0 cmi2 dc 0 ac 0
-xr2p  y1p x2m full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
-xr2m  y1m x2p full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
+xr2p  y1p x2m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr2m  y1m x2p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
 xc2p  x2m outp 0 carray
 xc2m  x2p outm 0 carray
-xr3p  outp x1p full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
-xr3m  outm x1m full full_b vdd 0 rbank lunit=254 lpscale={lp_trim}
+xr3p  outp x1p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr3m  outm x1m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
 
 * ---- wire loads as in the top level -----------------------------------------------------
 cx1p x1p 0 30f

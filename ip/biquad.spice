@@ -32,6 +32,7 @@ ctop    top    vss 20f
 * control and bias
 xctrl en mode en_i en_b full full_b vdd vss ctrl
 xbias en_i en_b full full_b vbp vcm vdd vss bias
+xgate full full_b gate_n gate_p quiet vdd vss gatedrive
 
 * Every bank trims its always-on low-power unit 4 % short (lp_trim). The
 * OTA's larger low-power Rc lowers the low-power cutoff by about 3 % against
@@ -41,23 +42,23 @@ xbias en_i en_b full full_b vbp vcm vdd vss bias
 
 * OTA1
 xota1 x1p x1m y1p y1m vbp cm1 cm1 vdd vss ota
-xr1p  inp x1m full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
-xr1m  inm x1p full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
-xrqp  y1p x1m full full_b vdd vss rbank lunit=180 lpscale={lp_trim}
-xrqm  y1m x1p full full_b vdd vss rbank lunit=180 lpscale={lp_trim}
+xr1p  inp x1m gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
+xr1m  inm x1p gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
+xrqp  y1p x1m gate_n gate_p quiet vss rbank lunit=180 lpscale={lp_trim}
+xrqm  y1m x1p gate_n gate_p quiet vss rbank lunit=180 lpscale={lp_trim}
 xc1p  x1m y1p vss carray
 xc1m  x1p y1m vss carray
 
 * OTA2
 xota2 x2p x2m outp outm vbp cm2 cm2 vdd vss ota
-xr2p  y1p x2m full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
-xr2m  y1m x2p full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
+xr2p  y1p x2m gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
+xr2m  y1m x2p gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
 xc2p  x2m outp vss carray
 xc2m  x2p outm vss carray
 
 * outer loop, crossed
-xr3p  outp x1p full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
-xr3m  outm x1m full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
+xr3p  outp x1p gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
+xr3m  outm x1m gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
 
 * wire load estimate
 cx1p x1p vss 30f

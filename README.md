@@ -24,11 +24,12 @@ amplifier.
           ▼     ▼
         ┌─────────┐ full full_b en_i en_b   (sky130_fd_sc_hd cells)
         │  ctrl   ├──────────────┬───────────────────────────┐
-        └─────────┘              ▼                           ▼
-                          ┌─────────────┐ vbp      ┌─────────────────────────┐
-                          │    bias     ├─────────►│ OTA1, OTA2 (PMOS loads) │
-                          │ β-mult + SU ├──► vcm   └─────────────────────────┘
-                          └─────────────┘
+        └────┬────┘              ▼                           ▼
+             ▼            ┌─────────────┐ vbp      ┌─────────────────────────┐
+     ┌──────────────┐     │    bias     ├─────────►│ OTA1, OTA2 (PMOS loads) │
+     │  gatedrive   │     │ β-mult + SU ├──► vcm   └─────────────────────────┘
+     │ quiet rail   │     └─────────────┘
+     └──────┬───────┘ gate_n gate_p quiet, to every bank
      inp ─[R1]─┐         ┌─[RQ ∥ C1]─┐              ┌─[C2]─┐
      inm ─[R1]─┴─► x1 ─► OTA1 ─► y1 ─[R2]─► x2 ─► OTA2 ─► y2 ─┬─► outp, outm
                    ▲                                          │
@@ -37,13 +38,14 @@ amplifier.
 
 Each block is one file, listed in the following table.
 
-| Block  | File             | Contents |
-|--------|------------------|----------|
-| ota    | ip/ota.spice     | NMOS-inverter OTA with cross-coupled CM feedforward, resistive CM detector on cmo and cmi, mode-switched Miller Rc and Cc |
-| bias   | ip/bias.spice    | β-multiplier with start-up, four switched legs, vbp servo for the long loads, vcm replica, power-down clamps |
-| rbank  | ip/rbank.spice   | four res_high_po units, each ended by a transmission gate at the virtual ground |
-| ctrl   | rtl/ctrl.sv      | mode and enable decode, synthesised to sky130_fd_sc_hd cells by `make ctrl` |
-| biquad | ip/biquad.spice  | top level: two OTAs, bias, eight banks, four capacitor arrays, ctrl |
+| Block     | File               | Contents |
+|-----------|--------------------|----------|
+| ota       | ip/ota.spice       | NMOS-inverter OTA with cross-coupled CM feedforward, resistive CM detector on cmo and cmi, mode-switched Miller Rc and Cc |
+| bias      | ip/bias.spice      | β-multiplier with start-up, four switched legs, vbp servo for the long loads, vcm replica, power-down clamps |
+| rbank     | ip/rbank.spice     | four res_high_po units, each ended by a transmission gate at the virtual ground, with its gates and deep n-well on the gatedrive lines |
+| gatedrive | ip/gatedrive.spice | quiet rail (vdd through 594 kΩ into 50 pF) and the two bank gate-line inverters on it, so that no switch gate or well carries supply ripple |
+| ctrl      | rtl/ctrl.sv        | mode and enable decode, synthesised to sky130_fd_sc_hd cells by `make ctrl` |
+| biquad    | ip/biquad.spice    | top level: two OTAs, bias, gatedrive, eight banks, four capacitor arrays, ctrl |
 
 ## 2 Pins
 
@@ -65,7 +67,7 @@ The following table gives every binding row of the specification at tt, from
 `signoff run signoff/biquad.toml` on the schematic (transistor netlists of
 every block, with junction areas and estimated wire loads). The PSRR rows
 give the worst of 20 fixed-seed mismatch samples. The same run judges every
-row at slow and fast as well, and its report is build/signoff/biquad/spec/table.md.
+row without samples at slow and fast as well, and its report is build/signoff/biquad/spec/table.md.
 
 | Row              | Limit            | Value at tt | Unit  | Netlist   |
 |------------------|------------------|-------------|-------|-----------|
@@ -79,8 +81,8 @@ row at slow and fast as well, and its report is build/signoff/biquad/spec/table.
 | pm_cm_full       | at least 45      | 108.8       | deg   | schematic |
 | pm_cm_lp         | at least 45      | 117.7       | deg   | schematic |
 | noise_full       | at most 80       | 69.2        | µVrms | schematic |
-| psrr_full        | at least 40      | 56.0        | dB    | schematic |
-| psrr_lp          | at least 40      | 38.8 (missed) | dB  | schematic |
+| psrr_full        | at least 40      | 63.8        | dB    | schematic |
+| psrr_lp          | at least 40      | 58.6        | dB    | schematic |
 | idd_full         | at most 1100     | 1055.9      | µA    | schematic |
 | idd_lp           | at most 320      | 293.5       | µA    | schematic |
 | wake             | at most 50       | 15.3        | µs    | schematic |
@@ -94,7 +96,11 @@ row at slow and fast as well, and its report is build/signoff/biquad/spec/table.
 
 The rows model_fc, logic_bench, logic_reset, flow_clean, flow_slack_slow and
 flow_slack_fast are not measured yet, because the model, the logic testbench
-and the logic flow are not built. psrr_lp misses its limit at tt and slow.
+and the logic flow are not built. The two PSRR rows were taken after the
+gate drivers were added, with `signoff sim signoff/biquad.toml psrr --corner
+tt --samples 20`. The project's rows psrr_full_corners and psrr_lp_corners hold
+the same limit over 20 samples at slow and fast, where the worst samples are
+62.7 dB and 55.9 dB (slow) and 64.9 dB and 60.7 dB (fast) by the same command.
 Every open item stands in signoff/pending with its figure and reason, and
 .ci/run prints that list. The rows rewake and preset belong to the project's
 own configuration and test wakes from a short disable and from outputs held
