@@ -26,9 +26,10 @@ cpin out 0 10f
 * follow the mode, so the load changes with it as it does on the chip.
 .subckt nextstage outp outm vcm en mode vdd vss
 xlogic en mode en_i en_b full full_b vdd vss ctrl
+xgate  full full_b gate_n gate_p quiet vdd vss gatedrive
 evg    vg vss vcm vss 1
-xrp    outp vg full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
-xrm    outm vg full full_b vdd vss rbank lunit=254 lpscale={lp_trim}
+xrp    outp vg gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
+xrm    outm vg gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
 cp     outp vss 2p
 cm     outm vss 2p
 .ends nextstage
