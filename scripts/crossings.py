@@ -79,11 +79,11 @@ def binding(row):
 
 
 # ---- simulation ---------------------------------------------------------------
-def run_bench(bench, corners, samples, log_folder):
+def run_bench(bench, corners, samples, log_folder, cores=CORES):
     out = f"build/crossings/{bench}"
     command = ["signoff", "sim", CONFIG, bench,
                "--corner", ",".join(corner["name"] for corner in corners),
-               "-j", str(CORES), "--out", out]
+               "-j", str(cores), "--out", out]
     if samples:
         command += ["--samples", str(samples)]
     print("crossings: " + shlex.join(command), flush=True)
@@ -303,7 +303,7 @@ def write_document(path, corners, rows, results, reported, runs, seconds, revisi
     silent = [bench for bench, _ in runs
               if not any(row["bench"] == bench for row in rows) and bench not in REPORTED]
     text = (f"The figures were made by ``make crossings`` at commit {revision}, in "
-            f"{seconds / 60:.1f} minutes on {CORES} cores. Each bench ran once at every "
+            f"{seconds / 60:.1f} minutes. Each bench ran once at every "
             "crossing with the command in the following table.")
     if silent:
         plural = len(silent) > 1
@@ -335,6 +335,8 @@ def main(argv=None):
                         help="run only this bench (repeatable)")
     parser.add_argument("--crossing", action="append",
                         help="run only at this crossing (repeatable)")
+    parser.add_argument("--cores", type=int, default=CORES,
+                        help="simulations run at once")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
@@ -349,7 +351,7 @@ def main(argv=None):
     for bench in benches:
         own_rows = [row for row in rows if row["bench"] == bench]
         samples = max((row.get("samples", 0) for row in own_rows), default=0)
-        command, spec = run_bench(bench, corners, samples, log_folder)
+        command, spec = run_bench(bench, corners, samples, log_folder, args.cores)
         runs.append((bench, command))
         figures = collect(own_rows, corners, samples, spec, bench, reported)
         if own_rows:
