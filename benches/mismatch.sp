@@ -50,7 +50,7 @@ cla_m   outa_m 0 5p
 save v(outp) v(outm) v(inp) v(inm) v(outa_p) v(outa_m) v(dm_a) v(xalone.n1p) v(xalone.n1m)
 
 * ---- large signal from the wake ------------------------------------------------------
-tran 20n 100u
+tran 100n 100u
 let vin  = v(inp)-v(inm)
 let vout = v(outp)-v(outm)
 meas tran out_zero_full find vout at=24u
