@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure.waveform import MeasureError, load_columns, report, run_folder  # noqa: E402
+from measure.waveform import MeasureError, load_sweeps, report  # noqa: E402
 
 DROP_DB = 10 * math.log10(2)
 
@@ -50,14 +50,7 @@ def main(argv=None):
 
     def measure():
         figures = []
-        for item in args.sweeps:
-            if ":" not in item:
-                raise MeasureError(f"{item}: expected FILE:NAME")
-            name, label = item.rsplit(":", 1)
-            data = load_columns(run_folder() / name, 2)
-            frequency, gain_db = data[:, 0], data[:, 1]
-            if frequency[0] <= 0:
-                raise MeasureError(f"{name}: frequencies must be positive")
+        for label, frequency, gain_db in load_sweeps(args.sweeps):
             gain = passband_gain(frequency, gain_db, args.reference)
             corner = cutoff(frequency, gain_db, args.reference)
             figures += [(f"gain_{label}_db", f"{gain:.4f}"),

@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure.waveform import MeasureError, load_columns, report, run_folder  # noqa: E402
+from measure.waveform import MeasureError, load_sweeps, report  # noqa: E402
 
 FIT_DEPTH_DB = 20.0
 MISFIT_LIMIT_DB = 0.5
@@ -87,14 +87,7 @@ def main(argv=None):
 
     def measure():
         figures = []
-        for item in args.sweeps:
-            if ":" not in item:
-                raise MeasureError(f"{item}: expected FILE:NAME")
-            name, label = item.rsplit(":", 1)
-            data = load_columns(run_folder() / name, 2)
-            frequency, response_db = data[:, 0], data[:, 1]
-            if frequency[0] <= 0:
-                raise MeasureError(f"{name}: frequencies must be positive")
+        for label, frequency, response_db in load_sweeps(args.sweeps):
             _, corner, quality, misfit = fit(frequency, response_db)
             figures += [(f"q_{label}", f"{quality:.4f}"),
                         (f"f0_{label}_khz", f"{corner / 1e3:.3f}"),

@@ -45,6 +45,18 @@ def load_columns(path, columns):
     return data
 
 
+def load_sweeps(items):
+    """Read FILE:NAME pairs of frequency and dB columns from the run folder."""
+    for item in items:
+        if ":" not in item:
+            raise MeasureError(f"{item}: expected FILE:NAME")
+        name, label = item.rsplit(":", 1)
+        data = load_columns(run_folder() / name, 2)
+        if data[0, 0] <= 0:
+            raise MeasureError(f"{name}: frequencies must be positive")
+        yield label, data[:, 0], data[:, 1]
+
+
 # ---- tone fitting ---------------------------------------------------------------
 def last_periods(time, fundamental, periods):
     """Start and stop time of the last whole `periods` of `fundamental`."""

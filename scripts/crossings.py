@@ -63,6 +63,13 @@ def bench_rows(benches):
         bench, _, figure = row["figure"].partition(".")
         if bench not in benches:
             continue
+
+        # Each crossing sets its own temperature, so a row that only moves the
+        # temperature is judged through the row of the same figure without it.
+        if set(row.get("at", {})) == {"temp"}:
+            if not any(other["figure"] == row["figure"] and "at" not in other for other in rows):
+                raise CrossingError(f"row {row['name']} moves the temperature and no row of {row['figure']} stands without it")
+            continue
         for key in ("at", "statistic"):
             if key in row:
                 raise CrossingError(f"row {row['name']} has '{key}', which this script does not apply")

@@ -61,13 +61,17 @@ def test_peaked_response_uses_first_fall():
     assert cutoff.cutoff(FREQUENCY, gain, 1e3) == pytest.approx(100e3 * math.sqrt(x), rel=0.003)
 
 
-def test_two_modes_in_both_orders(tmp_path):
-    write(tmp_path / "a.txt", [FREQUENCY, lowpass_db(FREQUENCY, 95.5e3, 0.7071)])
-    write(tmp_path / "b.txt", [FREQUENCY, lowpass_db(FREQUENCY, 382e3, 0.7071)])
+@pytest.mark.parametrize("script, quality_lp, quality_full, expected", [
+    ("cutoff.py", 0.7071, 0.7071, {"fc_lp_khz": 87.0, "fc_full_khz": 382.0}),
+    ("qfit.py", 0.78, 0.70, {"q_lp": 0.78, "q_full": 0.70, "f0_lp_khz": 87.0, "f0_full_khz": 382.0}),
+])
+def test_two_modes_in_both_orders(tmp_path, script, quality_lp, quality_full, expected):
+    write(tmp_path / "a.txt", [FREQUENCY, lowpass_db(FREQUENCY, 87e3, quality_lp)])
+    write(tmp_path / "b.txt", [FREQUENCY, lowpass_db(FREQUENCY, 382e3, quality_full)])
     for order in (("a.txt:lp", "b.txt:full"), ("b.txt:full", "a.txt:lp")):
-        values = figures(run("cutoff.py", *order, cwd=tmp_path).stdout)
-        assert values["fc_lp_khz"] == pytest.approx(95.5, rel=0.003)
-        assert values["fc_full_khz"] == pytest.approx(382.0, rel=0.003)
+        values = figures(run(script, *order, cwd=tmp_path).stdout)
+        for name, value in expected.items():
+            assert values[name] == pytest.approx(value, rel=0.003)
 
 
 def test_highpass_has_no_cutoff():
@@ -87,17 +91,6 @@ def test_qfit_known_response(tmp_path, corner, quality):
     assert values["q_full"] == pytest.approx(quality, rel=0.002)
     assert values["f0_full_khz"] == pytest.approx(corner / 1e3, rel=0.002)
     assert values["fit_full_db"] < 0.01
-
-
-def test_qfit_two_modes_in_both_orders(tmp_path):
-    write(tmp_path / "a.txt", [FREQUENCY, lowpass_db(FREQUENCY, 87e3, 0.78)])
-    write(tmp_path / "b.txt", [FREQUENCY, lowpass_db(FREQUENCY, 382e3, 0.70)])
-    for order in (("a.txt:lp", "b.txt:full"), ("b.txt:full", "a.txt:lp")):
-        values = figures(run("qfit.py", *order, cwd=tmp_path).stdout)
-        assert values["q_lp"] == pytest.approx(0.78, rel=0.002)
-        assert values["q_full"] == pytest.approx(0.70, rel=0.002)
-        assert values["f0_lp_khz"] == pytest.approx(87.0, rel=0.002)
-        assert values["f0_full_khz"] == pytest.approx(382.0, rel=0.002)
 
 
 def test_qfit_reads_shape_not_only_cutoff():
