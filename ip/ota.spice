@@ -124,13 +124,14 @@ xcm_det    outm cmo  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * does not serve, because it limits the current into Cc on large swings. The
 * series resistor is therefore split, and an NMOS gate shorts the outer part
 * in full mode. Its body sits on the Cc side, as in the resistor banks,
-* because with the body on vss it stayed off at slow. A longer outer part
-* lowers the low-power margin at fast by about 2 deg per micron (the
-* eleven-unit Cc lost 8 deg from l = 32 to l = 36).
+* because with the body on vss it stayed off at slow. The outer part sets a
+* compromise in low-power mode. At l = 32 the filter fell into a 1.5 MHz
+* limit cycle after a preset at slow, at l = 36 it recovers in 17 us, and at
+* l = 40 the DM margin at fast drops to 46.6 deg (schematic).
 xrp_c      n1p  rcp  vss  sky130_fd_pr__res_high_po w=1.41 l=11.4                                          $ 3.0 kohm, plus about 0.5 kohm of gate
 xrm_c      n1m  rcm  vss  sky130_fd_pr__res_high_po w=1.41 l=11.4
-xrp_cl     rcp  mp   vss  sky130_fd_pr__res_high_po w=1.41 l=32                                            $ about 8 kohm more in low-power mode
-xrm_cl     rcm  mm   vss  sky130_fd_pr__res_high_po w=1.41 l=32
+xrp_cl     rcp  mp   vss  sky130_fd_pr__res_high_po w=1.41 l=36                                            $ about 9 kohm more in low-power mode
+xrm_cl     rcm  mm   vss  sky130_fd_pr__res_high_po w=1.41 l=36
 xmp_rs     rcp  mdet mp   mp   sky130_fd_pr__nfet_01v8_lvt w=96  l=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58  $ isolated p-well on mp; L = 0.5 for a lower Vt
 xmm_rs     rcm  mdet mm   mm   sky130_fd_pr__nfet_01v8_lvt w=96  l=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58
 

@@ -117,7 +117,7 @@ set nswitch [device sky130::sky130_fd_pr__nfet_01v8_lvt nswitch w 12 l 0.5 nf 8 
 set rdet   [device sky130::sky130_fd_pr__res_high_po_0p69 rdet w 0.69 l 31.75 guard 0]
 set rmode  [device sky130::sky130_fd_pr__res_high_po_0p69 rmode w 0.69 l 35.25 guard 0]
 set rcs    [device sky130::sky130_fd_pr__res_high_po_1p41 rcs w 1.41 l 11.4 guard 0]
-set rcl    [device sky130::sky130_fd_pr__res_high_po_1p41 rcl w 1.41 l 32 guard 0]
+set rcl    [device sky130::sky130_fd_pr__res_high_po_1p41 rcl w 1.41 l 36 guard 0]
 # MIM units
 set cmill  [device sky130::sky130_fd_pr__cap_mim_m3_1 cmill w 29 l 29]
 set cdet   [device sky130::sky130_fd_pr__cap_mim_m3_1 cdet w 30 l 30]
@@ -516,9 +516,9 @@ end_to $xb $mode_bot [expr {$mode_bot - 2.4}] vss
 set k 0
 foreach {cell l x top bottom} [list \
         $rcs 11.4 28.5 n1p rcp \
-        $rcl 32.0 31.0 rcp mp \
+        $rcl 36.0 31.0 rcp mp \
         $rcs 11.4 33.5 n1m rcm \
-        $rcl 32.0 36.0 rcm mm] {
+        $rcl 36.0 36.0 rcm mm] {
     set half [expr {$l/2.0 + 1.0}]
     set y [expr {$row_top - $half}]
     place $cell $x $y
