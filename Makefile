@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl layout layout-figure demo sim corners crossings unit test signoff signoff-ota gmid clean
+.PHONY: all deps ctrl layout layout-figure demo sim corners crossings results unit test signoff signoff-ota gmid clean
 
 all: ctrl
 
@@ -81,6 +81,14 @@ signoff-ota: layout
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
 test: unit signoff signoff-ota
+
+# ---- the same rows on the schematic OTA, and the worst-corner table --------------
+# The table compares this run with the last make signoff, outside CI.
+results: ctrl layout
+	$(PYTHON) scripts/results_table.py --write-config build/schematic.toml
+	signoff run build/schematic.toml --out build/signoff/schematic > build/signoff_schematic.log 2>&1 || true
+	@tail -n 1 build/signoff_schematic.log
+	$(PYTHON) scripts/results_table.py
 
 # ---- gm/ID tables ------------------------------------------------------------------
 gmid:

@@ -119,11 +119,12 @@ diagnostic figures of the bias, stab and thd testbenches were read from
 Two changes depart from the plan's block descriptions. Rc in the OTA is split
 and half of it is shorted by an NMOS gate in full mode, driven from a
 mode-sense node in the OTA (one load unit into 200 kΩ), because no port
-carries a mode signal. The always-on unit of every resistor bank is 4 %
-shorter than the other three (lpscale = 0.96), because the larger
-low-power Rc lowered the low-power cutoff by about 3 % against full mode.
-Both were run through the ac, stab, wake and preset testbenches at tt, slow
-and fast.
+carries a mode signal. The always-on unit of every resistor bank carries a
+trim (lp_trim), because the larger low-power Rc lowered the low-power cutoff
+against full mode. Both were run through the ac, stab, wake and preset
+testbenches at tt, slow and fast. The repairs of section 4 later added a
+gate driver cell on a filtered rail (gatedrive) between ctrl and the banks,
+and set RQ from the fitted Q rather than from 0.707 R.
 
 3 Cases from the second review
 ------------------------------
@@ -168,11 +169,13 @@ same fields.
      - No configuration judges the drawn and extracted OTA, so a layout
        error or a parasitic margin loss fails nothing.
      - Medium
-     - Not built yet. A configuration of kind analog for the drawn OTA,
-       gated on DRC and LVS and running every transistor row of the filter
-       with the extracted core in both positions, comes with the layout.
-     - signoff/pending (ota-layout, ota-config)
-     - none
+     - The OTA is drawn by layout/ota.tcl. signoff/ota.toml (kind analog)
+       gates it on Magic and KLayout DRC and netgen LVS and holds its GBW,
+       and signoff/biquad.toml simulates its capacitance-only extraction in
+       both filter positions in every testbench.
+     - signoff/ota.toml (gbw_full, drc, lvs, a planted layout fault),
+       every row of signoff/biquad.toml
+     - See section 4.
    * - R4
      - A long first-stage L raises the trip level at slow, where the
        resistor gates would need huge widths and load x1 and x2.
@@ -182,3 +185,110 @@ same fields.
      - rbank, noise
      - Trip level 0.494 V (0.530 V at slow). Ron moves 417 Ω from tt to
        slow, under the 600 Ω allowance. Bank capacitance 1.9 pF at b.
+
+4 Review of the first circuit
+-----------------------------
+
+The first whole circuit was reviewed on the schematic at the three corners and
+at the crossings, and its responses were fitted against an ideal Butterworth.
+The six findings and their repairs are listed below. The figures of sections
+1 to 3 come from the circuit before these repairs. The figures in the last
+column come from ``signoff run signoff/biquad.toml`` with the drawn OTA core
+extracted (capacitance only) in both filter positions, worst over tt, slow and
+fast unless a corner is named. Mismatch figures are the worst of 20 fixed-seed
+samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - RV1
+     - psrr_lp was 38.8 dB at tt and 36.4 dB at slow. full_b rested at the
+       rippling vdd on the gates of the off bank PMOS, whose wells sit on the
+       virtual grounds. The dummy gate and the deep n-well were on vdd too.
+     - High
+     - A gate driver cell (gatedrive) runs every bank gate line, the dummy
+       gate and the deep n-wells from a quiet rail, vdd filtered to 4.6 kHz
+       by 594 kΩ and about 50 pF. Each line is held by one on device in
+       either state, so the off state and the wake are unchanged. See the
+       note on gate ripple in doc/failures/.
+     - psrr (rows psrr_full, psrr_lp at tt, psrr_full_corners,
+       psrr_lp_corners at slow and fast), wake, preset, rbank
+     - psrr_full 63.2 dB and psrr_lp 59.6 dB at tt, 62.3 dB and 56.2 dB
+       at slow and fast. The stretch rows of 55 dB are met.
+   * - RV2
+     - The OTA gave 23.8 dB at 400 kHz (GBW 6.2 MHz read as \|A\|·f), so the
+       filter fitted Q = 0.84 (full) and 0.79 (low power) with f0 13 % low.
+     - High
+     - Miller Cc cut from eleven to five units of 1.7 pF per side, the first
+       stage moved to four wider units per branch (see RV3), RQ set from the
+       fitted Q (168 µm units, rq_lptrim 1.06) and C recentred from the
+       transistor run (28.77 µm units, lp_trim 0.995). The three attempts
+       are in the note on OTA droop in doc/failures/.
+     - ota (ota_gbw_full_mhz, row gbw_full of signoff/ota.toml), ac (rows
+       q_full and q_lp by measure/qfit.py), stab
+     - GBW 19.58, 18.34 and 20.60 MHz at tt, slow and fast (extracted
+       OTA alone). Q 0.703 to 0.709 in both modes. DM margin 58.7° full
+       and 50.5° low power at fast.
+   * - RV3
+     - noise_full was 84.7 µVrms at ss, 1.14 V, 70 °C with the passives
+       high.
+     - High
+     - Four first-stage units of 28/2 per branch and per −1 stage branch
+       for a higher gm/ID, paid for by nine output loads and six output
+       NMOS per side. The attempts are in the note on hot noise in
+       doc/failures/.
+     - noise, row noise_full_hot (at 70 °C at every corner)
+     - noise_full_hot 79.1 µVrms at slow and 70 °C, noise_full 68.5 µVrms
+       at slow and 65.7 µVrms at tt.
+   * - RV4
+     - The untrimmed cutoff leaves its window at the crossings.
+     - Medium
+     - None untrimmed. ``make crossings`` runs every short testbench at the
+       five crossings and writes doc/crossings.rst. The cutoff misses stand
+       in signoff/pending under crossing keys with their figures.
+     - doc/crossings.rst
+     - See doc/crossings.rst.
+   * - RV5
+     - The pending reason for psrr_lp named PMOS load mismatch, which RV1
+       disproved.
+     - Medium
+     - The row left signoff/pending once met. Every reason there states a
+       measured figure and cause.
+     - signoff/pending
+     - none
+   * - RV6
+     - The locked goal on low-power noise could never be measured.
+     - Low
+     - The goal left the lock. The noise testbench prints low-power noise
+       over 1 kHz to 400 kHz and over 1 kHz to 100 kHz.
+     - noise
+     - 266.0 µVrms and 59.8 µVrms at tt.
+
+The repairs brought three more cases, each kept as a row of the project's
+configuration. A mode change while the filter runs with 0.1 V of DC input
+settles to 1 % in 0.53 µs at worst (mode_settle). Twenty mismatch samples at
+each corner show no latch and no reversed OTA gain (mismatch_gain −0.070 dB
+at worst, mismatch_polarity 0), and the untrimmed differential output offset,
+which the specification does not bound, reaches 8.9 mV. In low-power mode the
+Miller resistor's outer part had to grow from 32 µm to 36 µm, because at 32 µm
+the filter fell into a 1.5 MHz limit cycle after a preset at slow on the
+schematic, and the preset row now gives 13.9 µs.
+
+The stopband floor from 3 MHz to 10 MHz is −36.5 dB (full) and −45.9 dB
+(low power) at tt, and −32.3 dB and −44.8 dB at fast (ac testbench, figures
+stop_full_db and stop_lp_db). In full mode the response is still falling at
+3 MHz. In low-power mode it levels off near −46 dB from about 2 MHz,
+where the loop gain of the low-power OTAs (GBW about 6 MHz by |A|·f at
+100 kHz) runs out, so each integrator no longer holds its virtual ground and
+the input couples through R and C into the OTA outputs. The DM loop margins of
+50.5° or more show that no loop near its margin sets it. A trial with the
+output stage half again as strong lowered the floor by about 6 dB, but it also
+moved the output operating point, so the output impedance of the second stage
+is the likely cause and was not isolated further.

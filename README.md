@@ -10,9 +10,8 @@ wakes the filter from a power-down state. A self-biased β-multiplier sets the
 OTA current and the common-mode level, so the OTA transconductance tracks the
 filter's resistors.
 
-The circuit exists as transistors at schematic level, and the OTA core is
-also drawn (section 4). The filter figures in section 3 still come from the
-schematic.
+The circuit exists as transistors. The OTA core is drawn (section 4), and
+every filter testbench simulates its extraction in both filter positions.
 
 ## 1 Block diagram
 
@@ -64,74 +63,84 @@ The pins of the top level are listed in the following table.
 
 ## 3 Results
 
-The following table gives every binding row of the specification at tt, from
-`signoff run signoff/biquad.toml` on the schematic (transistor netlists of
-every block, with junction areas and estimated wire loads). The PSRR rows
-give the worst of 20 fixed-seed mismatch samples. The same run judges every
-row without samples at slow and fast as well, and its report is build/signoff/biquad/spec/table.md.
+The following table gives every row of the filter's configuration at its
+worst corner over tt, slow and fast, on the schematic and with the drawn OTA
+core extracted (capacitance only). Rows with samples give the worst of 20
+fixed-seed mismatch samples. The extracted column comes from `signoff run
+signoff/biquad.toml` (`make signoff`), the schematic column from the same
+configuration without the OTA's layout key, and the table was written by
+`make results` (scripts/results_table.py) from the two reports. The rows
+model_fc, logic_bench, logic_reset and the three flow rows belong to parts
+that are not built yet, and they stand in signoff/pending, which .ci/run
+prints.
 
-| Row              | Limit            | Value at tt | Unit  | Netlist   |
-|------------------|------------------|-------------|-------|-----------|
-| gain_full        | -0.4 to 0.4      | -0.056      | dB    | schematic |
-| gain_lp          | -0.4 to 0.4      | -0.036      | dB    | schematic |
-| fc_full          | 300 to 500       | 383.1       | kHz   | schematic |
-| fc_lp            | 75 to 125        | 95.5        | kHz   | schematic |
-| thd_full         | at most -46      | -89.2       | dB    | schematic |
-| pm_dm_full       | at least 45      | 65.7        | deg   | schematic |
-| pm_dm_lp         | at least 45      | 62.0        | deg   | schematic |
-| pm_cm_full       | at least 45      | 108.8       | deg   | schematic |
-| pm_cm_lp         | at least 45      | 117.7       | deg   | schematic |
-| noise_full       | at most 80       | 69.2        | µVrms | schematic |
-| psrr_full        | at least 40      | 63.8        | dB    | schematic |
-| psrr_lp          | at least 40      | 58.6        | dB    | schematic |
-| idd_full         | at most 1100     | 1055.9      | µA    | schematic |
-| idd_lp           | at most 320      | 293.5       | µA    | schematic |
-| wake             | at most 50       | 15.3        | µs    | schematic |
-| bias_start       | at most 50       | 0           | µs    | schematic |
-| function_tt_pass | -1 to 1          | -0.048      | dB    | schematic |
-| function_tt_stop | at least 20      | 32.8        | dB    | schematic |
-| function_pass    | -1 to 1          | -0.048      | dB    | schematic |
-| function_stop    | at least 20      | 32.8        | dB    | schematic |
-| rewake           | at most 50       | 12.0        | µs    | schematic |
-| preset           | at most 50       | 15.1        | µs    | schematic |
+| Row | Limit | Unit | Schematic, worst | Extracted OTA, worst |
+|---|---|---|---|---|
+| gain_full | at least -0.4, at most 0.4 | dB | -0.0683 at fast | -0.0677 at fast |
+| gain_lp | at least -0.4, at most 0.4 | dB | -0.0505 at slow | -0.0489 at slow |
+| fc_full | at least 300, at most 500 | kHz | 306.5 at slow | 306.7 at slow |
+| fc_lp | at least 75, at most 125 | kHz | 76.95 at slow | 77 at slow |
+| thd_full | at most -46 | dB | -81.39 at slow | -81.78 at slow |
+| pm_dm_full | at least 45 | deg | 60.62 at fast | 58.66 at fast |
+| pm_dm_lp | at least 45 | deg | 52.03 at fast | 50.52 at fast |
+| pm_cm_full | at least 45 | deg | 110.1 at fast | 110.2 at fast |
+| pm_cm_lp | at least 45 | deg | 108.1 at fast | 107.6 at fast |
+| noise_full | at most 80 | uVrms | 68.79 at slow | 68.45 at slow |
+| psrr_full | at least 40 | dB | 64.87 at tt sample 8 | 63.16 at tt sample 8 |
+| psrr_lp | at least 40 | dB | 59.94 at tt sample 15 | 59.64 at tt sample 4 |
+| idd_full | at most 1100 | uA | 1056 at tt | 1083 at tt |
+| idd_lp | at most 320 | uA | 293.5 at tt | 300.8 at tt |
+| wake | at most 50 | us | 17.78 at slow | 17.77 at slow |
+| bias_start | at most 50 | us | 0 at tt | 0 at tt |
+| function_tt_pass | at least -1, at most 1 | dB | -0.0674 at tt | -0.0665 at tt |
+| function_tt_stop | at least 20 | dB | 28.64 at tt | 28.65 at tt |
+| function_pass | at least -1, at most 1 | dB | -0.0685 at fast | -0.0678 at fast |
+| function_stop | at least 20 | dB | 24.37 at fast | 24.39 at fast |
+| model_fc |  |  | there is no [[bench]] named model yet | there is no [[bench]] named model yet |
+| logic_bench |  |  | there is no [[bench]] named logic yet | there is no [[bench]] named logic yet |
+| logic_reset |  |  | there is no [[bench]] named logic yet | there is no [[bench]] named logic yet |
+| flow_clean |  |  | there is no [[bench]] named flow yet | there is no [[bench]] named flow yet |
+| flow_slack_slow |  |  | there is no [[bench]] named flow yet | there is no [[bench]] named flow yet |
+| flow_slack_fast |  |  | there is no [[bench]] named flow yet | there is no [[bench]] named flow yet |
+| rewake | at most 50 | us | 14.27 at slow | 14.33 at slow |
+| preset | at most 50 | us | 17.07 at slow | 13.94 at slow |
+| q_full | at least 0.6717, at most 0.7424 |  | 0.703 at fast | 0.7045 at fast |
+| q_lp | at least 0.6717, at most 0.7424 |  | 0.7023 at fast | 0.7033 at fast |
+| noise_full_hot | at most 80 | uVrms | 79.47 at slow temp=70 | 79.12 at slow temp=70 |
+| psrr_full_corners | at least 40 | dB | 64 at slow sample 8 | 62.27 at slow sample 8 |
+| psrr_lp_corners | at least 40 | dB | 56.71 at slow sample 15 | 56.23 at slow sample 4 |
+| mode_settle | at most 50 | us | 0.382 at tt | 0.5331 at slow |
+| mismatch_gain | at least -0.4, at most 0.4 | dB | -0.08402 at slow sample 16 | -0.07044 at slow sample 4 |
+| mismatch_polarity | at most 0 |  | 0 at tt sample 1 | 0 at tt sample 1 |
 
-The rows model_fc, logic_bench, logic_reset, flow_clean, flow_slack_slow and
-flow_slack_fast are not measured yet, because the model, the logic testbench
-and the logic flow are not built. The two PSRR rows were taken after the
-gate drivers were added, with `signoff sim signoff/biquad.toml psrr --corner
-tt --samples 20`. The project's rows psrr_full_corners and psrr_lp_corners hold
-the same limit over 20 samples at slow and fast, where the worst samples are
-62.7 dB and 55.9 dB (slow) and 64.9 dB and 60.7 dB (fast) by the same command.
-Every open item stands in signoff/pending with its figure and reason, and
-.ci/run prints that list. The rows rewake and preset belong to the project's
-own configuration and test wakes from a short disable and from outputs held
-at vdd.
+The extracted core draws 27 µA more in full mode than the schematic. Its
+14 µm and 12 µm NMOS fingers and 25 µm PMOS fingers are simulated apart,
+where the schematic has single wide devices, and a lone-device check at ss
+found narrow fingers off by several percent of current per width, which is
+the likely cause. The table leaves out these figures of the same extracted
+run, which have no limit:
 
-The project's configuration also holds the rows of the following table,
-which were run one testbench at a time with `signoff sim` on the schematic.
+| Figure                                   | tt     | slow   | fast   | Unit  |
+|------------------------------------------|--------|--------|--------|-------|
+| noise, low power, 1 kHz to 400 kHz       | 266.0  | 354.2  | 206.9  | µVrms |
+| noise, low power, 1 kHz to 100 kHz       | 59.8   | 62.6   | 58.6   | µVrms |
+| stopband floor, full, 3 MHz to 10 MHz    | -36.5  | -40.3  | -32.3  | dB    |
+| stopband floor, low power, 3 MHz to 10 MHz | -45.9 | -47.1 | -44.8  | dB    |
+| untrimmed output offset, worst of 60 samples | 8.9 (all corners) |  |  | mV |
+| OTA area                                 | 29545  |        |        | µm²   |
+
 mode_settle changes the mode while the filter runs with 0.1 V of DC input,
-full to low power and back, and takes the worse settling to 1 % of each
-mode's output. The mismatch rows run 20 fixed-seed samples at each of tt,
-slow and fast. mismatch_gain is the DC gain from a transient after the wake,
-the mode furthest from 0 dB, so a latched sample fails it. mismatch_polarity
-counts the modes in which a third OTA, measured alone, has its DC gain
-reversed by the first stage's cross-coupled CM pair.
-
-| Row               | Limit       | tt      | slow    | fast    | Unit |
-|-------------------|-------------|---------|---------|---------|------|
-| mode_settle       | at most 50  | 0.27    | 0.35    | 0.28    | µs   |
-| mismatch_gain     | -0.4 to 0.4 | -0.072  | -0.077  | -0.070  | dB   |
-| mismatch_polarity | at most 0   | 0       | 0       | 0       |      |
-
-Over those samples the OTA alone kept at least 53.0 dB of DC gain, and its
-first-stage gain stayed between 32.3 dB and 36.4 dB. The untrimmed
-differential output offset, which the specification does not bound, reached
-9.5 mV.
+full to low power and back. mismatch_gain is the DC gain from a transient
+after the wake in the mode furthest from 0 dB, so a latched sample fails it,
+and mismatch_polarity counts the modes in which a third OTA, measured alone,
+has its DC gain reversed by the first stage's cross-coupled CM pair. The
+figures at the crossings of the specification's ranges are in
+doc/crossings.rst.
 
 The gain of both modes at tt is plotted below. The plot was made by
-`make demo` (scripts/plot_bode.py on the ac testbench run, schematic).
+`make demo` (scripts/plot_bode.py on the ac testbench run).
 
-![Filter gain at tt, schematic](doc/figures/bode_tt.png)
+![Filter gain at tt](doc/figures/bode_tt.png)
 
 ## 4 OTA core layout
 
