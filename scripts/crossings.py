@@ -7,6 +7,7 @@ signoff sim, one bench at a time on two cores, and writes every row figure
 with its limit into doc/crossings.rst."""
 import argparse
 import csv
+import json
 import math
 import pathlib
 import re
@@ -86,22 +87,37 @@ def binding(row):
 
 
 # ---- simulation ---------------------------------------------------------------
-def run_bench(bench, corners, samples, log_folder, cores=CORES):
+def run_bench(bench, corners, samples, log_folder, cores=CORES, reuse=False):
     out = f"build/crossings/{bench}"
     command = ["signoff", "sim", CONFIG, bench,
                "--corner", ",".join(corner["name"] for corner in corners),
                "-j", str(cores), "--out", out]
     if samples:
         command += ["--samples", str(samples)]
+    log = log_folder / f"{bench}.log"
+    if reuse:
+        if not log.is_file():
+            raise CrossingError(f"{log} is missing, so {bench} cannot be reused")
+        return command, ROOT / out / "spec", schematic_cells(log.read_text(), bench)
     print("crossings: " + shlex.join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (log_folder / f"{bench}.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
 
     # A missed row is a result here. Runs that gave no value are caught when
     # the figures are read.
     if result.returncode not in (0, 1):
         raise CrossingError(f"{bench}: signoff sim exited {result.returncode}, see build/crossings/{bench}.log")
-    return command, ROOT / out / "spec"
+    return command, ROOT / out / "spec", schematic_cells(result.stdout, bench)
+
+
+def schematic_cells(text, bench):
+    """Cells that signoff sim simulated from their schematics, from its last line."""
+    match = re.search(r"Schematic of ([^;]+);", text)
+    if not match and "Configured netlists;" in text:
+        return set()
+    if not match:
+        raise CrossingError(f"{bench}: the log does not say which cells were simulated from schematics")
+    return {name.strip() for name in match.group(1).split(",")}
 
 
 def read_figures(folder):
@@ -230,10 +246,14 @@ def describe(corner):
     return [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", passives]
 
 
-def netlist_text(netlists):
-    if netlists == {"schematic"}:
+def netlist_text(schematic):
+    cells = load_toml(SIGNOFF)["library"]["cells"]
+    extracted = [cell for cell in cells if cell not in schematic]
+    if not extracted:
         return "the schematic"
-    return "the netlists " + ", ".join(sorted(netlists))
+    return (f"the extracted layout of {', '.join(extracted)} (capacitance only), "
+            f"with {', '.join(cell for cell in cells if cell in schematic)} simulated from "
+            "their schematics")
 
 
 def range_text(low, high):
@@ -244,14 +264,14 @@ def paragraph(text):
     return textwrap.wrap(text, 78) + [""]
 
 
-def write_document(path, corners, rows, results, reported, runs, seconds, revision, netlists, partial):
+def write_document(path, corners, rows, results, reported, runs, seconds, revision, schematic, partial):
     lines = [".. Written by scripts/crossings.py (make crossings). Do not edit.", ""]
     lines += ["Corner Crossings", "================", ""]
     lines += paragraph(
         "The filter is signed off at tt, slow and fast. The specification's ranges "
         "also allow crossings of these corners, where the passives, the transistors, "
         "the supply and the temperature sit at opposite ends. The crossings are run "
-        f"outside CI, and every figure below is from {netlist_text(netlists)}.")
+        f"outside CI, and every figure below is from {netlist_text(schematic)}.")
 
     lines += ["1 Crossings", "-----------", ""]
     lines += paragraph("The crossings are defined in the following table.")
@@ -262,9 +282,9 @@ def write_document(path, corners, rows, results, reported, runs, seconds, revisi
     lines += paragraph(
         "The following table gives the worst figure of every row at each crossing. "
         "A cross marks a figure outside the row's limit. Rows with samples give the "
-        "worst of their fixed-seed mismatch samples. Rows marked (tt) are bounded at "
-        "the typical corner only, and rows marked (stretch) gate nothing, so their "
-        "crosses are for information. The run of each bench is listed in section 4.")
+        "worst of their fixed-seed mismatch samples. Rows marked with corners are "
+        "bounded at those corners only, and rows marked (stretch) gate nothing, so "
+        "their crosses are for information. The run of each bench is listed in section 4.")
     header = ["Row", "Bench", "Limit"] + [corner["name"] for corner in corners]
     body = []
     for row in rows:
@@ -272,7 +292,7 @@ def write_document(path, corners, rows, results, reported, runs, seconds, revisi
         if row.get("stretch"):
             name += " (stretch)"
         elif not binding(row):
-            name += " (tt)"
+            name += f" ({', '.join(row['corners'])})"
         body.append([name, row["bench"], limit_text(row)] +
                     [cell_text(results[row["name"]][corner["name"]]) for corner in corners])
     lines += rst_table(header, body)
@@ -344,6 +364,8 @@ def main(argv=None):
                         help="run only at this crossing (repeatable)")
     parser.add_argument("--cores", type=int, default=CORES,
                         help="simulations run at once")
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the document again from the runs in build/crossings")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
@@ -352,13 +374,21 @@ def main(argv=None):
     rows = bench_rows(benches)
     log_folder = ROOT / "build" / "crossings"
     log_folder.mkdir(parents=True, exist_ok=True)
-    revision = revision_text()
+    record = log_folder / "run.json"
+    if args.reuse:
+        if not record.is_file():
+            raise CrossingError(f"{record} is missing, so there is no run to reuse")
+        earlier = json.loads(record.read_text())
+        revision, seconds = earlier["revision"], earlier["seconds"]
+    else:
+        revision = revision_text()
 
-    results, reported, runs, netlists = {}, {}, [], set()
+    results, reported, runs, netlists, schematic = {}, {}, [], set(), set()
     for bench in benches:
         own_rows = [row for row in rows if row["bench"] == bench]
         samples = max((row.get("samples", 0) for row in own_rows), default=0)
-        command, spec = run_bench(bench, corners, samples, log_folder, args.cores)
+        command, spec, simulated = run_bench(bench, corners, samples, log_folder, args.cores, args.reuse)
+        schematic |= simulated
         runs.append((bench, command))
         figures = collect(own_rows, corners, samples, spec, bench, reported)
         if own_rows:
@@ -367,9 +397,12 @@ def main(argv=None):
     if not netlists:
         raise CrossingError("no bench with a row was run")
 
+    if not args.reuse:
+        seconds = time.monotonic() - start
+        record.write_text(json.dumps({"revision": revision, "seconds": seconds}))
     partial = bool(args.bench or args.crossing)
     write_document(ROOT / args.out, corners, rows, results, reported, runs,
-                   time.monotonic() - start, revision, netlists, partial)
+                   seconds, revision, schematic, partial)
     print(f"crossings: wrote {args.out} in {(time.monotonic() - start) / 60:.1f} min")
 
 
