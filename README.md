@@ -225,8 +225,10 @@ BENCH=noise CORNER=slow` runs one testbench at one corner, and `make gmid`
 sweeps the gm/ID tables of the kit devices at the three corners.
 
 `make crossings` runs the testbenches once at the crossings of the corners
-that the specification's ranges allow, on two cores, and writes
-doc/crossings.rst. Its configuration, scripts/crossings.toml, lies outside
+that the specification's ranges allow, on two cores unless
+`CROSSINGS_FLAGS="--cores N"` says otherwise, and writes doc/crossings.rst.
+`make results` runs the configuration once more on the schematic OTA and
+prints the table of section 3 from that run and the last `make signoff`. Its configuration, scripts/crossings.toml, lies outside
 signoff/, so CI never runs it. A trial takes flags, for example
 `make crossings CROSSINGS_FLAGS="--bench ac --crossing ss_hot_high"`.
 
