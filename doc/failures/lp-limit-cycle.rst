@@ -46,3 +46,14 @@ With six CM error units (see the note on the CM latch), the wake and preset
 testbenches settle in both modes at every corner (signoff sim, schematic:
 rewake 12.0/15.0/9.4 µs and preset 15.1/28.3/8.8 µs at tt/slow/fast, the
 worse mode each).
+
+The cycle came back after the OTA was resized for noise (five Miller units,
+four 28/2 first-stage units per branch). With the outer resistor at 32 µm the
+low-power filter ran in a 1.5 MHz limit cycle of the first stage after a
+preset at slow on the schematic (n1 swinging about 0.95 V differential),
+while the extracted core recovered in 14.2 µs, so the case sat on its edge.
+Tying the switch gates to vss did not cure it, so the switch is not the
+cause. At 36 µm the schematic recovers in 17.1 µs and the extracted core in
+13.9 µs, and the low-power DM margin at fast is 52.0° (schematic) and 50.5°
+(extracted). At 40 µm the margin fell to 46.6°. Each figure is from
+``signoff sim`` at the corner named.
