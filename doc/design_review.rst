@@ -284,11 +284,13 @@ schematic, and the preset row now gives 13.9 µs.
 The stopband floor from 3 MHz to 10 MHz is −36.5 dB (full) and −45.9 dB
 (low power) at tt, and −32.3 dB and −44.8 dB at fast (ac testbench, figures
 stop_full_db and stop_lp_db). In full mode the response is still falling at
-3 MHz. In low-power mode it levels off near −46 dB from about 2 MHz,
-where the loop gain of the low-power OTAs (GBW about 6 MHz by |A|·f at
-100 kHz) runs out, so each integrator no longer holds its virtual ground and
-the input couples through R and C into the OTA outputs. The DM loop margins of
-50.5° or more show that no loop near its margin sets it. A trial with the
+3 MHz. In low-power mode it levels off near −49 dB from about 2 MHz, where
+the loop gain of the low-power OTAs (GBW about 6 MHz by |A|·f at 100 kHz)
+runs out, so each integrator no longer holds its virtual ground and the input
+couples through R and C into the OTA outputs. A bump of about 3 dB near
+7 MHz sits at the unity crossing of the low-power OTAs (7.7 MHz to 8.4 MHz in
+the ota testbench at the crossings), where each OTA's own loop peaks. Its DM
+margins of 50.5° or more show that no loop near its margin sets the floor. A trial with the
 output stage half again as strong lowered the floor by about 6 dB, but it also
 moved the output operating point, so the output impedance of the second stage
 is the likely cause and was not isolated further.

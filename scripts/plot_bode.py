@@ -23,7 +23,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of the ac testbench")
     parser.add_argument("out", help="PNG to write")
-    parser.add_argument("--title", default="Filter gain, schematic, tt")
+    parser.add_argument("--title", default="Filter gain at tt")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.run)
 
