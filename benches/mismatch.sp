@@ -3,7 +3,7 @@ mismatch: filter gain, OTA gain and output offset of one mismatch sample
 * mismatch.sp   gain and offset of the filter under mismatch
 * ============================================================================
 * The first stage's cross-coupled CM pair turns the DM conductance of n1
-* negative when its mismatch exceeds about an eighth of a unit's gm. A latched
+* negative when its mismatch exceeds about a sixth of a unit's gm. A latched
 * sample leaves the outputs stuck after the wake, so the gain from the
 * transient falls far outside the passband window. The OTAs' gains in the
 * closed filter mix in CM-to-DM conversion under mismatch, so a third OTA is

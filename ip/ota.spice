@@ -60,9 +60,10 @@ xlm_ff_3   n1m  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 
 
 * CM level of n1
 * The cross-coupled device is as wide as the diode, so the DM conductance of n1
-* is the gds of its ten NMOS and ten load units alone, about an eighth of
-* one unit's gm. A mismatch between the pair larger than that would turn the DM
-* conductance negative, so the pair must be drawn common-centroid.
+* is the gds of its ten NMOS and ten load units alone. With a first-stage gain
+* near 35 dB that is about a sixth of one unit's gm. A mismatch between the
+* pair larger than that would turn the DM conductance negative, so the pair
+* must be drawn common-centroid.
 xmp_cmd    n1p  n1p  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2   ad=6.96  as=6.96  pd=48.58  ps=48.58   $ one unit, sets n1 CM at the trip level
 xmm_cmd    n1m  n1m  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2   ad=6.96  as=6.96  pd=48.58  ps=48.58
 xlp_cmd_0  n1p  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
@@ -119,8 +120,9 @@ xcm_det    outm cmo  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Miller compensation
 * Rc must scale with the mode. Recovery from first-stage saturation in
-* low-power mode needs about 15 kohm, four times the full-mode value, or a
-* lossy integrator with the OTA falls into a 600 kHz limit cycle. A triode Rc
+* low-power mode needs about four times the full-mode value (12.5 kohm
+* against 3.5 kohm here), or a lossy integrator with the OTA falls into a
+* limit cycle. A triode Rc
 * does not serve, because it limits the current into Cc on large swings. The
 * series resistor is therefore split, and an NMOS gate shorts the outer part
 * in full mode. Its body sits on the Cc side, as in the resistor banks,
