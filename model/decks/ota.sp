@@ -1,0 +1,146 @@
+model block: both OTAs in their filter positions, biased by the filter's bias
+* ============================================================================
+* ota.sp   OTA block run for the filter model
+* ============================================================================
+* Each OTA works open loop into the DM load of its filter position, with a DC
+* servo on its differential output so that its own offset is nulled. The
+* servo pole sits near 1e-10 Hz, so every AC figure is open loop.
+
+* ---- supply and pins ----------------------------------------------------------
+vsup  vdd 0 dc {vdd} ac 0
+een   en_level 0 vdd 0 1
+emode mode_level 0 vdd 0 1
+xen   en_level en pin
+xmode mode_level mode pin
+
+xctrl en mode en_i en_b full full_b vdd 0 ctrl
+xbias en_i en_b full full_b vbp vcm vdd 0 bias
+
+* ---- differential drive and offset servo -------------------------------------------
+* Each input is vcm plus or minus half of dm less the servo. The servo output
+* fb plus the held offset ofs is formed in series, and the inputs by stacked
+* linear sources, which keep the DC sweep fast.
+vdm   dm 0 dc 0 ac 1
+efb1  fbx1 0 out1p out1m 1
+rfb1  fbx1 fb1 1e9
+cfb1  fb1  0   1
+vofs1 fbo1 fb1 dc 0
+efb2  fbx2 0 out2p out2m 1
+rfb2  fbx2 fb2 1e9
+cfb2  fb2  0   1
+vofs2 fbo2 fb2 dc 0
+
+ecm1p cm1p 0    vcm  0 1
+ecm1m cm1m 0    vcm  0 1
+edm1p dm1p cm1p dm   0 0.5
+edm1m dm1m cm1m dm   0 -0.5
+ein1p in1p dm1p fbo1 0 -0.5
+ein1m in1m dm1m fbo1 0 0.5
+ecm2p cm2p 0    vcm  0 1
+ecm2m cm2m 0    vcm  0 1
+edm2p dm2p cm2p dm   0 0.5
+edm2m dm2m cm2m dm   0 -0.5
+ein2p in2p dm2p fbo2 0 -0.5
+ein2m in2m dm2m fbo2 0 0.5
+
+* ---- OTAs, cmo joined to cmi as in the filter --------------------------------------
+xota1 in1p in1m out1p out1m vbp cm1 cm1 vdd 0 ota
+xota2 in2p in2m out2p out2m vbp cm2 cm2 vdd 0 ota
+
+* output probes, excited only for the output impedance
+iz1   out1m out1p dc 0 ac 0
+iz2   out2m out2p dc 0 ac 0
+
+* ---- DM loads of the two positions --------------------------------------------------
+* OTA1 drives RQ || R2 and C1, OTA2 drives R3 || the next stage's R1, C2 and
+* 2 pF. The resistors meet at a node held at vcm through 1 Gohm, so they load
+* DM fully and leave the CM loop as the filter's virtual grounds do at DC.
+r1p   out1p mid1 @RLOAD1_FULL@
+r1m   out1m mid1 @RLOAD1_FULL@
+rmid1 mid1  vcm  1e9
+c1p   out1p 0    @CLOAD1@
+c1m   out1m 0    @CLOAD1@
+r2p   out2p mid2 @RLOAD2_FULL@
+r2m   out2m mid2 @RLOAD2_FULL@
+rmid2 mid2  vcm  1e9
+c2p   out2p 0    @CLOAD2@
+c2m   out2m 0    @CLOAD2@
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach full 1 0
+  if $full = 1
+    set tag = full
+  else
+    set tag = lp
+    alter emode gain=0
+    alter r1p @RLOAD1_LP@
+    alter r1m @RLOAD1_LP@
+    alter r2p @RLOAD2_LP@
+    alter r2m @RLOAD2_LP@
+  end
+
+  * offset of each OTA, then the servo opened for the static transfer
+  alter efb1 gain=1
+  alter efb2 gain=1
+  alter vofs1 dc=0
+  alter vofs2 dc=0
+  op
+  let offset1 = v(fb1)
+  let offset2 = v(fb2)
+  echo "offset1_{$tag}_v = $&offset1"
+  echo "offset2_{$tag}_v = $&offset2"
+  alter vofs1 dc=$&offset1
+  alter vofs2 dc=$&offset2
+  alter efb1 gain=0
+  alter efb2 gain=0
+  dc vdm -2.5m 2.5m 50u
+  let y1 = v(out1p) - v(out1m)
+  let y2 = v(out2p) - v(out2m)
+  wrdata static_{$tag}.txt y1 y2
+  alter efb1 gain=1
+  alter efb2 gain=1
+  alter vofs1 dc=0
+  alter vofs2 dc=0
+
+  * open loop
+  ac dec 40 100 100meg
+  let a1 = v(out1p) - v(out1m)
+  let a2 = v(out2p) - v(out2m)
+  let y1 = i(ein1m) - i(ein1p)
+  let y2 = i(ein2m) - i(ein2p)
+  wrdata openloop_{$tag}.txt real(a1) imag(a1) real(a2) imag(a2) real(y1) imag(y1) real(y2) imag(y2)
+
+  * supply to differential output, with the input at ac ground
+  alter vdm acmag=0
+  alter vsup acmag=1
+  ac dec 10 1k 1meg
+  let s1 = v(out1p) - v(out1m)
+  let s2 = v(out2p) - v(out2m)
+  wrdata supply_{$tag}.txt real(s1) imag(s1) real(s2) imag(s2)
+  alter vdm acmag=1
+  alter vsup acmag=0
+
+  * output impedance per side, DM, input at ac ground
+  alter vdm acmag=0
+  alter iz1 acmag=1
+  alter iz2 acmag=1
+  ac dec 40 100 100meg
+  let z1 = (v(out1p) - v(out1m))/2
+  let z2 = (v(out2p) - v(out2m))/2
+  wrdata output_{$tag}.txt real(z1) imag(z1) real(z2) imag(z2)
+  alter vdm acmag=1
+  alter iz1 acmag=0
+  alter iz2 acmag=0
+
+  * input-referred noise of each position
+  noise v(out1p,out1m) vdm dec 20 1k 400k
+  setplot previous
+  wrdata noise1_{$tag}.txt inoise_spectrum
+  noise v(out2p,out2m) vdm dec 20 1k 400k
+  setplot previous
+  wrdata noise2_{$tag}.txt inoise_spectrum
+end
+.endc
+.end

@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# distortion.py   THD of the filter from the OTAs' static transfer
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from model.filter import Biquad
+
+RECORD_POINTS = 2 ** 16
+RECORD_PERIODS = 17
+SETTLE_PERIODS = 3
+SUBSTEPS = 4
+HARMONICS = 9
+
+
+# ---- static transfer ------------------------------------------------------------
+def fit_static(x, y, swing, order=7):
+    """Coefficients c (c[1] = 1) of y = A (x + c2 x^2 + c3 x^3 + ...) about the
+    zero crossing, over the part of a DC sweep where |y| <= swing.
+
+    The offset is taken out first, so x is the OTA's input past its own
+    offset, and A is the slope there.
+    """
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("static sweep input does not rise")
+    crossing = np.nonzero(np.diff(np.sign(y)))[0]
+    if crossing.size != 1:
+        raise ValueError(f"static transfer crosses zero {crossing.size} times")
+    k = crossing[0]
+    x0 = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    keep = np.abs(y) <= swing
+    if np.max(y[keep]) < 0.9 * swing or np.min(y[keep]) > -0.9 * swing:
+        raise ValueError(f"static sweep reaches {y.min():.3f} to {y.max():.3f} V, "
+                         f"short of +-{swing} V")
+    if keep.sum() < 5 * order:
+        raise ValueError(f"only {keep.sum()} static points within +-{swing} V")
+    span = np.max(np.abs(x[keep] - x0))
+    t = (x[keep] - x0) / span
+    coefficients = np.polynomial.polynomial.polyfit(t, y[keep], order)
+    slope = coefficients[1] / span
+    c = [coefficients[n] / span ** n / slope for n in range(order + 1)]
+    c[0] = 0.0
+    return slope, c
+
+
+def polynomial(c):
+    """Static shape x -> x + c2 x^2 + ..., Horner form for plain floats."""
+    top = list(reversed(c[1:]))
+
+    def shape(x):
+        total = 0.0
+        for coefficient in top:
+            total = total * x + coefficient
+        return total * x
+    return shape
+
+
+# ---- time-domain record ----------------------------------------------------------
+def record(biquad: Biquad, shape1, shape2, amplitude, fundamental):
+    """Differential output over RECORD_PERIODS whole periods, RECORD_POINTS
+    samples, after SETTLE_PERIODS, by fixed-step fourth-order Runge-Kutta.
+
+    Each OTA is a dominant pole, then its static shape scaled by a0, then
+    its second pole, so its small-signal gain is Ota.gain exactly. The states
+    are the two capacitor voltages (output less virtual ground) and the two
+    pole states of each OTA. A fixed step keeps the linear part free of
+    harmonics, so only the static shapes make distortion.
+    """
+    o1, o2 = biquad.ota1, biquad.ota2
+    w11, w12 = 2 * math.pi * o1.pole1, 2 * math.pi * o1.pole2
+    w21, w22 = 2 * math.pi * o2.pole1, 2 * math.pi * o2.pole2
+    if math.isinf(w12) or math.isinf(w22):
+        raise ValueError("the time-domain model needs a finite second pole")
+    a1, a2 = o1.a0, o2.a0
+    g1, gq = 1 / (biquad.r1 + biquad.rs), 1 / biquad.rq
+    g2, g3 = 1 / biquad.r2, 1 / biquad.r3
+    c1, c2 = biquad.c1, biquad.c2
+    omega = 2 * math.pi * fundamental
+
+    def derivative(t, state):
+        vc1, vc2, p1, y1, p2, y2 = state
+        u1 = y1 - vc1
+        u2 = y2 - vc2
+        vin = amplitude * math.sin(omega * t)
+        return (
+            -(g1 * (vin - u1) + gq * (y1 - u1) + g3 * (-y2 - u1)) / c1,
+            -(g2 * (y1 - u2)) / c2,
+            w11 * (-u1 - p1),
+            w12 * (a1 * shape1(p1) - y1),
+            w21 * (-u2 - p2),
+            w22 * (a2 * shape2(p2) - y2),
+        )
+
+    sample = RECORD_PERIODS / (fundamental * RECORD_POINTS)
+    step = sample / SUBSTEPS
+    fastest = max(w12, w22, math.sqrt(a1 * w11 * w12), math.sqrt(a2 * w21 * w22))
+    if fastest * step > 1.0:
+        raise ValueError(f"step {step:.3g} s too long for a pole at {fastest:.3g} rad/s")
+
+    settle = int(round(SETTLE_PERIODS / RECORD_PERIODS * RECORD_POINTS))
+    state = (0.0,) * 6
+    t = 0.0
+    out = np.empty(RECORD_POINTS)
+    for index in range(settle + RECORD_POINTS):
+        for _ in range(SUBSTEPS):
+            k1 = derivative(t, state)
+            k2 = derivative(t + step / 2, tuple(s + step / 2 * k for s, k in zip(state, k1)))
+            k3 = derivative(t + step / 2, tuple(s + step / 2 * k for s, k in zip(state, k2)))
+            k4 = derivative(t + step, tuple(s + step * k for s, k in zip(state, k3)))
+            state = tuple(s + step / 6 * (a + 2 * b + 2 * c + d)
+                          for s, a, b, c, d in zip(state, k1, k2, k3, k4))
+            t += step
+        if index >= settle:
+            out[index - settle] = state[5]
+    return out
+
+
+def harmonic_distortion(signal, periods, harmonics=HARMONICS):
+    """THD in dB and the fundamental's peak-to-peak of a coherent record."""
+    spectrum = np.abs(np.fft.rfft(signal)) * 2 / len(signal)
+    top = periods * harmonics
+    if top >= len(spectrum):
+        raise ValueError(f"harmonic {harmonics} lies past the record's Nyquist bin")
+    carrier = spectrum[periods]
+    if carrier <= 0:
+        raise ValueError("no fundamental in the record")
+    distortion = math.sqrt(sum(spectrum[periods * h] ** 2 for h in range(2, harmonics + 1)))
+    return 20 * math.log10(distortion / carrier), 2 * carrier
+
+
+def thd(biquad, shape1, shape2, output_vppd, fundamental=50e3):
+    """THD at an output swing set through the model's own linear gain."""
+    gain = abs(biquad.transfer(np.array([fundamental]))[0])
+    amplitude = output_vppd / 2 / gain
+    signal = record(biquad, shape1, shape2, amplitude, fundamental)
+    return harmonic_distortion(signal, RECORD_PERIODS)
