@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl layout layout-figure demo sim corners crossings results unit test signoff signoff-ota gmid clean
+.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results unit test signoff signoff-ota gmid clean
 
 all: ctrl
 
@@ -25,6 +25,10 @@ ctrl: build/ctrl/ctrl.spice
 
 build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py
+
+# RTL and gate-level bench and reset test, also the command of the logic bench
+logic: ctrl
+	bash tests/logic/run_logic.sh
 
 # ---- OTA core layout ------------------------------------------------------------
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -70,9 +70,10 @@ fixed-seed mismatch samples. The extracted column comes from `signoff run
 signoff/biquad.toml` (`make signoff`), the schematic column from the same
 configuration without the OTA's layout key, and the table was written by
 `make results` (scripts/results_table.py) from the two reports. The rows
-model_fc, logic_bench, logic_reset and the three flow rows belong to parts
-that are not built yet, and they stand in signoff/pending, which .ci/run
-prints.
+model_fc and the three flow rows belong to parts that are not built yet, and
+they stand in signoff/pending, which .ci/run prints. The logic bench was added
+after these runs, so its two rows still read as missing here (section 5 gives
+its figures).
 
 | Row | Limit | Unit | Schematic, worst | Extracted OTA, worst |
 |---|---|---|---|---|
@@ -224,6 +225,27 @@ and runs the sign-off:
 BENCH=noise CORNER=slow` runs one testbench at one corner, and `make gmid`
 sweeps the gm/ID tables of the kit devices at the three corners.
 
+`make logic` runs the logic bench of ctrl in Icarus Verilog, on the RTL and on
+the synthesised cells through the kit's functional cell models. The
+self-checking testbench (tests/logic/ctrl_tb.sv) compares the four outputs
+with a truth-table model after every vector of all 64 sequences of three
+(en, mode) vectors. The reset test (tests/logic/ctrl_reset_tb.sv) powers up
+one copy of ctrl at each input vector and counts outputs that are x or z after
+power-up and after each of the 16 input transitions. The testbenches sit under
+tests/ because they verify the IP and are not delivered with it. The
+following table gives the figures of `signoff sim signoff/biquad.toml logic`.
+
+| Run | Checks | Failed or unknown |
+|---|---|---|
+| testbench, RTL | 768 | 0 |
+| testbench, cells | 768 | 0 |
+| reset test, RTL | 272 | 0 |
+| reset test, cells | 272 | 0 |
+
+The planted fault tests/faults/full_from_or.patch decodes full as en | mode.
+On a copy of the project it gives 192 failed checks on the RTL and 192 on the
+cells (failures = 384), while the reset test still reads 0.
+
 `make crossings` runs the testbenches once at the crossings of the corners
 that the specification's ranges allow, on two cores unless
 `CROSSINGS_FLAGS="--cores N"` says otherwise, and writes doc/crossings.rst.
@@ -232,7 +254,7 @@ prints the table of section 3 from that run and the last `make signoff`. Its con
 signoff/, so CI never runs it. A trial takes flags, for example
 `make crossings CROSSINGS_FLAGS="--bench ac --crossing ss_hot_high"`.
 
-The project needs ngspice, Yosys and the machine's sign-off command
+The project needs ngspice, Yosys, Icarus Verilog and the machine's sign-off command
 `signoff`, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
 failed is all on the pending list, which is the state of this design.
