@@ -26,6 +26,12 @@ ctrl: build/ctrl/ctrl.spice
 build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py
 
+# ---- place and route of the control logic -----------------------------------------
+.PHONY: flow
+
+flow:
+	scripts/ctrl_flow.sh
+
 # ---- OTA core layout ------------------------------------------------------------
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OTA_GDS   ?= build/layout/ota.gds

@@ -223,6 +223,10 @@ and runs the sign-off:
 `make test` runs the same tests without the installation. `make sim
 BENCH=noise CORNER=slow` runs one testbench at one corner, and `make gmid`
 sweeps the gm/ID tables of the kit devices at the three corners.
+`make flow` takes ctrl through the stock OpenROAD flow on sky130hd
+(scripts/ctrl_flow.sh, configuration and constraints in flow/) and prints its
+routing and antenna violations and its routed slack at the slow and fast
+Liberty corners. The flow bench of signoff/biquad.toml runs the same script.
 
 `make crossings` runs the testbenches once at the crossings of the corners
 that the specification's ranges allow, on two cores unless
@@ -232,7 +236,8 @@ prints the table of section 3 from that run and the last `make signoff`. Its con
 signoff/, so CI never runs it. A trial takes flags, for example
 `make crossings CROSSINGS_FLAGS="--bench ac --crossing ss_hot_high"`.
 
-The project needs ngspice, Yosys and the machine's sign-off command
+The project needs ngspice, Yosys, OpenROAD with its flow scripts
+(FLOW_HOME) and the machine's sign-off command
 `signoff`, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
 failed is all on the pending list, which is the state of this design.
