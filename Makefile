@@ -29,6 +29,11 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv scripts/ctrl_netlist.py
 # RTL and gate-level bench and reset test, also the command of the logic bench
 logic: ctrl
 	bash tests/logic/run_logic.sh
+# ---- place and route of the control logic -----------------------------------------
+.PHONY: flow
+
+flow:
+	scripts/ctrl_flow.sh
 
 # ---- OTA core layout ------------------------------------------------------------
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
