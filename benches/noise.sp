@@ -24,6 +24,7 @@ clp   outp 0 2p
 clm   outm 0 2p
 
 .control
+set wr_singlescale
 foreach full 1 0
   if $full = 1
     set tag = full
@@ -36,6 +37,11 @@ foreach full 1 0
   noise v(outp,outm) vsig dec 20 1k 400k
   let total = inoise_total*1e6
   echo "in_{$tag}_uvrms = $&total"
+
+  * spectrum for the datasheet curve
+  setplot previous
+  wrdata noise_{$tag}.txt inoise_spectrum
+
   if $full = 0
     noise v(outp,outm) vsig dec 20 1k 100k
     let total = inoise_total*1e6

@@ -29,6 +29,7 @@ clm   outm 0 2p
 
 .control
 save v(outp) v(outm) v(inp) v(inm) v(xdut.vbp)
+set wr_singlescale
 set worst = 0
 foreach full 1 0
   if $full = 1
@@ -43,6 +44,7 @@ foreach full 1 0
   let vin = v(inp)-v(inm)
   meas tran expected find vin at=80u
   let vout = v(outp)-v(outm)
+  wrdata startup_{$tag}.txt vout v(xdut.vbp)
   meas tran final find vout at=80u
   let final_error = abs(final/expected-1)
   let error = abs(vout-final)/abs(final)
