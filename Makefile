@@ -63,6 +63,23 @@ CROSSINGS_FLAGS ?=
 crossings: ctrl layout
 	$(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
 
+# ---- datasheet curves, outside CI ---------------------------------------------------
+# Each bench runs into its own folder, so these runs leave those of make sim alone.
+FIGURE_RUN := build/figures
+PLOT       := $(PYTHON) scripts/plot_figures.py
+
+.PHONY: figures
+figures: deps ctrl layout
+	signoff sim $(CONFIG) ac --corner tt,slow,fast -j 2 --out $(FIGURE_RUN)/ac
+	signoff sim $(CONFIG) noise --corner tt -j 2 --out $(FIGURE_RUN)/noise
+	signoff sim $(CONFIG) startup --corner tt --out $(FIGURE_RUN)/startup
+	signoff sim scripts/figures.toml psrr_sweep --corner tt --samples 5 -j 2 --out $(FIGURE_RUN)/psrr_sweep
+	$(PLOT) gain $(foreach corner,tt slow fast,$(corner)=$(FIGURE_RUN)/ac/spec/ac/$(corner)) \
+	    --out doc/figures/gain_corners.png
+	$(PLOT) noise $(FIGURE_RUN)/noise/spec/noise/tt --out doc/figures/noise_tt.png
+	$(PLOT) psrr $(FIGURE_RUN)/psrr_sweep/spec/psrr_sweep --out doc/figures/psrr_tt.png
+	$(PLOT) wake $(FIGURE_RUN)/startup/spec/startup/tt --out doc/figures/wake_tt.png
+
 # ---- tests that CI runs ---------------------------------------------------------
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -142,6 +142,50 @@ The gain of both modes at tt is plotted below. The plot was made by
 
 ![Filter gain at tt](doc/figures/bode_tt.png)
 
+### 3.1 Typical curves
+
+The curves of this section were drawn by `make figures`
+(scripts/plot_figures.py) from `signoff sim` runs of the filter with the
+extracted OTA core. The gain of both modes at tt, slow and fast is taken from
+the ac testbench.
+
+![Filter gain at tt, slow and fast](doc/figures/gain_corners.png)
+
+The input-referred noise density at tt and 27 °C is the spectrum of the noise
+testbench, and the legend gives the figure that the testbench integrates over
+1 kHz to 400 kHz.
+
+![Input-referred noise at tt](doc/figures/noise_tt.png)
+
+Supply rejection comes from mismatch alone, because the nominal circuit is
+symmetric. It was swept from 1 kHz to 1 MHz for the first five fixed-seed
+samples at tt by a plot-only deck (scripts/figures/psrr_sweep.sp), which has
+the psrr testbench's circuit and its definition, the signal gain over the
+supply-to-output gain at the same frequency. Its 100 kHz points are therefore
+the psrr testbench's figures, which is the case for the two samples that were
+run through both. Above the cutoff the signal gain falls, and the rejection
+referred to the input falls with it. The deck's configuration,
+scripts/figures.toml, lies outside signoff/, so CI never runs it.
+
+The following table gives the 100 kHz points of the five samples.
+
+| Sample | Full mode | Low-power mode | Unit |
+|--------|-----------|----------------|------|
+| 1      | 72.39     | 64.92          | dB   |
+| 2      | 76.45     | 65.56          | dB   |
+| 3      | 67.83     | 60.68          | dB   |
+| 4      | 71.97     | 59.64          | dB   |
+| 5      | 64.93     | 64.61          | dB   |
+
+![Differential PSRR at tt](doc/figures/psrr_tt.png)
+
+The wake from the enable edge is the startup testbench at tt with 0.1 V of
+DC input. The dashed lines mark the 1 % settling times that the testbench
+prints, and vbp is the bias node of the PMOS loads, held at vdd while the
+filter is off.
+
+![Wake from enable at tt](doc/figures/wake_tt.png)
+
 ## 4 OTA core layout
 
 The OTA core is drawn by layout/ota.tcl, a Magic script that places the kit's
@@ -223,6 +267,10 @@ and runs the sign-off:
 `make test` runs the same tests without the installation. `make sim
 BENCH=noise CORNER=slow` runs one testbench at one corner, and `make gmid`
 sweeps the gm/ID tables of the kit devices at the three corners.
+
+`make figures` runs the ac, noise, startup and PSRR sweep testbenches on two
+cores into build/figures and draws the curves of section 3.1 into
+doc/figures.
 
 `make crossings` runs the testbenches once at the crossings of the corners
 that the specification's ranges allow, on two cores unless
