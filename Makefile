@@ -89,6 +89,18 @@ figures: deps ctrl layout
 	$(PLOT) psrr $(FIGURE_RUN)/psrr_sweep/spec/psrr_sweep --out doc/figures/psrr_tt.png
 	$(PLOT) wake $(FIGURE_RUN)/startup/spec/startup/tt --out doc/figures/wake_tt.png
 
+# ---- model THD against swing, outside CI -------------------------------------------
+# One model run at tt gives the block parameters; the sweep then runs the
+# model alone.
+MODEL_RUN := build/model
+
+.PHONY: model-thd
+model-thd: deps ctrl layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) model/sweep_thd.py $(MODEL_RUN)/spec/model/tt/model.json \
+	    --table $(MODEL_RUN)/thd_sweep_tt.txt --plot doc/figures/thd_model_tt.png \
+	    --title "THD against swing, model from block runs at tt, full mode, 50 kHz"
+
 # ---- tests that CI runs ---------------------------------------------------------
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -202,7 +202,7 @@ def run_otas(simulator, loads, cload1, cload2):
     for mode in MODES:
         openloop = table(work / f"openloop_{mode}.txt", 9)
         supply = table(work / f"supply_{mode}.txt", 5)
-        static = table(work / f"static_{mode}.txt", 3)
+        static = table(work / f"static_{mode}.txt", 3) if mode == "full" else None
         output = table(work / f"output_{mode}.txt", 5)
         for position in (1, 2):
             noise = table(work / f"noise{position}_{mode}.txt", 2)
@@ -216,8 +216,8 @@ def run_otas(simulator, loads, cload1, cload2):
                 "supply": supply[:, column] + 1j * supply[:, column + 1],
                 "noise_frequency": noise[:, 0],
                 "noise_density": noise[:, 1],
-                "static_input": static[:, 0],
-                "static_output": static[:, position],
+                "static_input": None if static is None else static[:, 0],
+                "static_output": None if static is None else static[:, position],
                 "offset": echoed(log, f"offset{position}_{mode}_v"),
             }
     return otas

@@ -11,16 +11,18 @@ RECORD_POINTS = 2 ** 16
 RECORD_PERIODS = 17
 SETTLE_PERIODS = 3
 SUBSTEPS = 4
+MAX_SUBSTEPS = 64
 HARMONICS = 9
 
 
 # ---- static transfer ------------------------------------------------------------
-def fit_static(x, y, swing, order=7):
+def fit_static(x, y, swing, need=None, order=7):
     """Coefficients c (c[1] = 1) of y = A (x + c2 x^2 + c3 x^3 + ...) about the
     zero crossing, over the part of a DC sweep where |y| <= swing.
 
     The offset is taken out first, so x is the OTA's input past its own
-    offset, and A is the slope there.
+    offset, and A is the slope there. An OTA that cannot reach the swing is
+    fitted over 95 % of what it reaches, as long as that covers need.
     """
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if np.any(np.diff(x) <= 0):
@@ -30,10 +32,13 @@ def fit_static(x, y, swing, order=7):
         raise ValueError(f"static transfer crosses zero {crossing.size} times")
     k = crossing[0]
     x0 = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
-    keep = np.abs(y) <= swing
-    if np.max(y[keep]) < 0.9 * swing or np.min(y[keep]) > -0.9 * swing:
+    reach = min(-float(y.min()), float(y.max()))
+    need = swing if need is None else need
+    if 0.95 * reach < need:
         raise ValueError(f"static sweep reaches {y.min():.3f} to {y.max():.3f} V, "
-                         f"short of +-{swing} V")
+                         f"short of +-{need / 0.95:.3f} V")
+    swing = min(swing, 0.95 * reach)
+    keep = np.abs(y) <= swing
     if keep.sum() < 5 * order:
         raise ValueError(f"only {keep.sum()} static points within +-{swing} V")
     span = np.max(np.abs(x[keep] - x0))
@@ -93,18 +98,20 @@ def record(biquad: Biquad, shape1, shape2, amplitude, fundamental):
             w22 * (a2 * shape2(p2) - y2),
         )
 
+    # At least SUBSTEPS steps a sample, and more where a pole needs them
     sample = RECORD_PERIODS / (fundamental * RECORD_POINTS)
-    step = sample / SUBSTEPS
     fastest = max(w12, w22, math.sqrt(a1 * w11 * w12), math.sqrt(a2 * w21 * w22))
-    if fastest * step > 1.0:
-        raise ValueError(f"step {step:.3g} s too long for a pole at {fastest:.3g} rad/s")
+    substeps = max(SUBSTEPS, math.ceil(fastest * sample / 0.5))
+    if substeps > MAX_SUBSTEPS:
+        raise ValueError(f"a pole at {fastest:.3g} rad/s needs {substeps} steps a sample")
+    step = sample / substeps
 
     settle = int(round(SETTLE_PERIODS / RECORD_PERIODS * RECORD_POINTS))
     state = (0.0,) * 6
     t = 0.0
     out = np.empty(RECORD_POINTS)
     for index in range(settle + RECORD_POINTS):
-        for _ in range(SUBSTEPS):
+        for _ in range(substeps):
             k1 = derivative(t, state)
             k2 = derivative(t + step / 2, tuple(s + step / 2 * k for s, k in zip(state, k1)))
             k3 = derivative(t + step / 2, tuple(s + step / 2 * k for s, k in zip(state, k2)))

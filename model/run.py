@@ -177,11 +177,12 @@ def measure():
         figures += [(f"ota_gbw_{mode}_mhz", f"{min(gbws) / 1e6:.3f}"),
                     (f"ota_a0_{mode}_db", f"{20 * math.log10(min(gains)):.3f}")]
 
+        # THD is a full-mode row, so only full mode needs the static shapes
         statics = []
-        for position in (1, 2):
+        for position in (1, 2) if mode == "full" else ():
             block = otas[(position, mode)]
             slope, shape = distortion.fit_static(block["static_input"], block["static_output"],
-                                                 STATIC_SWING)
+                                                 STATIC_SWING, need=0.55 * THD_SWING)
             statics.append(shape)
         record["modes"][mode] = {
             "r1": biquad.r1, "rq": biquad.rq, "r2": biquad.r2, "r3": biquad.r3, "rs": biquad.rs,

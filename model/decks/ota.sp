@@ -81,28 +81,27 @@ foreach full 1 0
     alter r2m @RLOAD2_LP@
   end
 
-  * offset of each OTA, then the servo opened for the static transfer
-  alter efb1 gain=1
-  alter efb2 gain=1
-  alter vofs1 dc=0
-  alter vofs2 dc=0
+  * offset of each OTA, then the servo opened for the static transfer, which
+  * the full-mode THD alone uses
   op
   let offset1 = v(fb1)
   let offset2 = v(fb2)
   echo "offset1_{$tag}_v = $&offset1"
   echo "offset2_{$tag}_v = $&offset2"
-  alter vofs1 dc=$&offset1
-  alter vofs2 dc=$&offset2
-  alter efb1 gain=0
-  alter efb2 gain=0
-  dc vdm -2.5m 2.5m 50u
-  let y1 = v(out1p) - v(out1m)
-  let y2 = v(out2p) - v(out2m)
-  wrdata static_{$tag}.txt y1 y2
-  alter efb1 gain=1
-  alter efb2 gain=1
-  alter vofs1 dc=0
-  alter vofs2 dc=0
+  if $full = 1
+    alter vofs1 dc=$&offset1
+    alter vofs2 dc=$&offset2
+    alter efb1 gain=0
+    alter efb2 gain=0
+    dc vdm -2.5m 2.5m 50u
+    let y1 = v(out1p) - v(out1m)
+    let y2 = v(out2p) - v(out2m)
+    wrdata static_{$tag}.txt y1 y2
+    alter efb1 gain=1
+    alter efb2 gain=1
+    alter vofs1 dc=0
+    alter vofs2 dc=0
+  end
 
   * open loop
   ac dec 40 100 100meg
