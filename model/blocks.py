@@ -22,8 +22,9 @@ POSITIONS = {
 }
 MODES = ("full", "lp")
 
-# Next stage on OTA2: one R1 bank per side, and 2 pF
+# Next stage on OTA2: one R1 bank per side, and 2 pF; driving stage per side
 NEXT_STAGE_CAP = 2e-12
+SOURCE_RESISTANCE = 100.0
 
 
 class BlockError(Exception):
@@ -167,15 +168,22 @@ def run_passives(simulator):
 
 
 def position_loads(banks, capacitor, bottom):
-    """DM load on each OTA in each mode, from the banks it drives."""
+    """Resistors on each OTA output and the CM weights of x1, per mode.
+
+    The DM load per side is RQ || R2 on OTA1 and R3 || the next stage's R1
+    on OTA2; the capacitance is the array with its bottom plate, and 2 pF
+    more on OTA2.
+    """
     loads = {}
     for mode in MODES:
         r = banks[mode]["resistance"]
-        rq = 0.5 * (r["rqp"] + r["rqm"])
-        r2 = 0.5 * (r["r2p"] + r["r2m"])
-        r3 = 0.5 * (r["r3p"] + r["r3m"])
-        r1 = 0.5 * (r["r1p"] + r["r1m"])
-        loads[mode] = (rq * r2 / (rq + r2), r3 * r1 / (r3 + r1))
+        rq, r2, r3, r1 = (0.5 * (r[name + "p"] + r[name + "m"]) for name in ("rq", "r2", "r3", "r1"))
+        g1, gq, g3 = 1 / (r1 + SOURCE_RESISTANCE), 1 / rq, 1 / r3
+        loads[mode] = {
+            "rq": rq, "r2": r2, "r3": r3, "next": r1,
+            "dm": (rq * r2 / (rq + r2), r3 * r1 / (r3 + r1)),
+            "weights": (g1 / (g1 + gq + g3), gq / (g1 + gq + g3), g3 / (g1 + gq + g3)),
+        }
     c_one = capacitor + bottom
     return loads, c_one, c_one + NEXT_STAGE_CAP
 
@@ -192,11 +200,14 @@ def thevenin(block, resistance, capacitance):
 # ---- OTAs -------------------------------------------------------------------------
 def run_otas(simulator, loads, cload1, cload2):
     """Open loop, supply injection, noise and static transfer of both OTAs."""
-    values = {
-        "RLOAD1_FULL": loads["full"][0], "RLOAD2_FULL": loads["full"][1],
-        "RLOAD1_LP": loads["lp"][0], "RLOAD2_LP": loads["lp"][1],
-        "CLOAD1": cload1, "CLOAD2": cload2,
-    }
+    values = {"CLOAD1": cload1, "CLOAD2": cload2}
+    for mode in MODES:
+        load = loads[mode]
+        suffix = mode.upper()
+        values.update({f"RQ_{suffix}": load["rq"], f"R2_{suffix}": load["r2"],
+                       f"R3_{suffix}": load["r3"], f"RN_{suffix}": load["next"]})
+        for name, weight in zip(("WEIGHT1", "WEIGHTQ", "WEIGHT3"), load["weights"]):
+            values[f"{name}_{suffix}"] = weight
     work, log = simulator.run("ota", template("ota", values), includes=["benches/fixture.spice"])
     otas = {}
     for mode in MODES:

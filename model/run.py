@@ -39,7 +39,7 @@ def build(mode, banks, capacitor, bottom, otas, loads, temperature):
 
     def ota(position):
         block = otas[(position, mode)]
-        gain, impedance = blocks.thevenin(block, loads["resistance"][mode][position - 1],
+        gain, impedance = blocks.thevenin(block, loads["resistance"][mode]["dm"][position - 1],
                                           loads["capacitance"][position - 1])
         fitted = Ota.from_openloop(block["frequency"], gain, READING[mode])
         fitted.output = lambda frequency: complex_at(frequency, block["frequency"], impedance)
@@ -181,9 +181,9 @@ def measure():
         statics = []
         for position in (1, 2) if mode == "full" else ():
             block = otas[(position, mode)]
-            slope, shape = distortion.fit_static(block["static_input"], block["static_output"],
-                                                 STATIC_SWING, need=0.55 * THD_SWING)
-            statics.append(shape)
+            slope, shape, limits = distortion.fit_static(block["static_input"],
+                                                         block["static_output"], STATIC_SWING)
+            statics.append({"shape": shape, "limits": limits})
         record["modes"][mode] = {
             "r1": biquad.r1, "rq": biquad.rq, "r2": biquad.r2, "r3": biquad.r3, "rs": biquad.rs,
             "ota1": [loaded.ota1.a0, loaded.ota1.pole1, loaded.ota1.pole2],
@@ -192,8 +192,9 @@ def measure():
         }
 
         if mode == "full":
-            value, swing = distortion.thd(loaded, distortion.polynomial(statics[0]),
-                                          distortion.polynomial(statics[1]), THD_SWING)
+            value, swing = distortion.thd(
+                loaded, *(distortion.polynomial(static["shape"], static["limits"]) for static in statics),
+                THD_SWING)
             figures += [("thd_db", f"{value:.3f}"), ("thd_out_vppd", f"{swing:.4f}")]
 
         if sample:

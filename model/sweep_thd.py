@@ -44,7 +44,7 @@ def main(argv=None):
         print(f"sweep_thd: {args.record}: not a model record ({error})", file=sys.stderr)
         return 1
 
-    shapes = [distortion.polynomial(c) for c in static]
+    shapes = [distortion.polynomial(entry["shape"], entry["limits"]) for entry in static]
     swings = np.round(np.arange(0.1, 1.0001, 0.1), 2)
     rows = []
     for swing in swings:

@@ -137,16 +137,27 @@ def test_thd_resolves_below_minus_100_db():
 def test_static_fit_recovers_a_cubic():
     x = np.linspace(-2e-3, 2e-3, 201)
     y = 500 * (x - 1e-5) * (1 - 6e4 * (x - 1e-5) ** 2)
-    slope, c = distortion.fit_static(x, y, 0.6, order=5)
+    slope, c, limits = distortion.fit_static(x, y, 0.6, order=5)
     assert slope == pytest.approx(500, rel=1e-6)
     assert c[3] == pytest.approx(-6e4, rel=1e-4)
     assert abs(c[2]) < 1e-3
 
 
-def test_static_fit_refuses_a_short_sweep():
+def test_static_fit_saturates_past_its_reach():
+    x = np.linspace(-2e-3, 2e-3, 401)
+    y = np.clip(500 * x, -0.3, 0.3)
+    slope, c, limits = distortion.fit_static(x, y, 0.6, order=3)
+    assert slope == pytest.approx(500, rel=1e-6)
+    assert limits[1] == pytest.approx(0.95 * 0.3 / 500, rel=0.02)
+    shape = distortion.polynomial(c, limits)
+    assert shape(1.0) == pytest.approx(shape(limits[1]))
+    assert shape(-1.0) == pytest.approx(shape(limits[0]))
+
+
+def test_static_fit_refuses_a_flat_sweep():
     x = np.linspace(-1e-4, 1e-4, 101)
-    with pytest.raises(ValueError, match="short of"):
-        distortion.fit_static(x, 500 * x, 0.6)
+    with pytest.raises(ValueError, match="crosses zero"):
+        distortion.fit_static(x, np.full(101, 0.1), 0.6)
 
 
 def test_linear_otas_make_no_distortion():

@@ -2,7 +2,7 @@ model block: both OTAs in their filter positions, biased by the filter's bias
 * ============================================================================
 * ota.sp   OTA block run for the filter model
 * ============================================================================
-* Each OTA works open loop into the DM load of its filter position, with a DC
+* Each OTA works open loop into the loads of its filter position, with a DC
 * servo on its differential output so that its own offset is nulled. The
 * servo pole sits near 1e-10 Hz, so every AC figure is open loop.
 
@@ -16,10 +16,27 @@ xmode mode_level mode pin
 xctrl en mode en_i en_b full full_b vdd 0 ctrl
 xbias en_i en_b full full_b vbp vcm vdd 0 bias
 
+* ---- common mode of the virtual grounds ---------------------------------------------
+* At DC x1 sits at the conductance-weighted mean of vcm (through R1 and the
+* source), y1 (through RQ) and the output (through R3), and x2 at y1, because
+* C2 passes no DC. Both levels pass a 1e-9 Hz low pass and a buffer, so they
+* are AC ground, and the OTAs see the input CM and CM load of the filter.
+vw1   w1 0 dc @WEIGHT1_FULL@
+vwq   wq 0 dc @WEIGHTQ_FULL@
+vw3   w3 0 dc @WEIGHT3_FULL@
+bx1   x1cmx 0 v = v(w1)*v(vcm) + v(wq)*0.5*(v(out1p)+v(out1m)) + v(w3)*0.5*(v(out2p)+v(out2m))
+rx1   x1cmx x1lp 1e9
+cx1   x1lp  0    1
+ex1   x1cm  0    x1lp 0 1
+bx2   x2cmx 0 v = 0.5*(v(out1p)+v(out1m))
+rx2   x2cmx x2lp 1e9
+cx2   x2lp  0    1
+ex2   x2cm  0    x2lp 0 1
+
 * ---- differential drive and offset servo -------------------------------------------
-* Each input is vcm plus or minus half of dm less the servo. The servo output
-* fb plus the held offset ofs is formed in series, and the inputs by stacked
-* linear sources, which keep the DC sweep fast.
+* Each input is its CM level plus or minus half of dm less the servo. The
+* servo output fb plus the held offset ofs is formed in series, and the inputs
+* by stacked linear sources, which keep the DC sweep fast.
 vdm   dm 0 dc 0 ac 1
 efb1  fbx1 0 out1p out1m 1
 rfb1  fbx1 fb1 1e9
@@ -30,14 +47,14 @@ rfb2  fbx2 fb2 1e9
 cfb2  fb2  0   1
 vofs2 fbo2 fb2 dc 0
 
-ecm1p cm1p 0    vcm  0 1
-ecm1m cm1m 0    vcm  0 1
+ecm1p cm1p 0    x1cm 0 1
+ecm1m cm1m 0    x1cm 0 1
 edm1p dm1p cm1p dm   0 0.5
 edm1m dm1m cm1m dm   0 -0.5
 ein1p in1p dm1p fbo1 0 -0.5
 ein1m in1m dm1m fbo1 0 0.5
-ecm2p cm2p 0    vcm  0 1
-ecm2m cm2m 0    vcm  0 1
+ecm2p cm2p 0    x2cm 0 1
+ecm2m cm2m 0    x2cm 0 1
 edm2p dm2p cm2p dm   0 0.5
 edm2m dm2m cm2m dm   0 -0.5
 ein2p in2p dm2p fbo2 0 -0.5
@@ -51,18 +68,20 @@ xota2 in2p in2m out2p out2m vbp cm2 cm2 vdd 0 ota
 iz1   out1m out1p dc 0 ac 0
 iz2   out2m out2p dc 0 ac 0
 
-* ---- DM loads of the two positions --------------------------------------------------
-* OTA1 drives RQ || R2 and C1, OTA2 drives R3 || the next stage's R1, C2 and
-* 2 pF. The resistors meet at a node held at vcm through 1 Gohm, so they load
-* DM fully and leave the CM loop as the filter's virtual grounds do at DC.
-r1p   out1p mid1 @RLOAD1_FULL@
-r1m   out1m mid1 @RLOAD1_FULL@
-rmid1 mid1  vcm  1e9
+* ---- loads of the two positions ---------------------------------------------------------
+* OTA1 drives RQ to x1, R2 to x2 and C1, OTA2 drives R3 to x1, the next
+* stage's R1 to vcm, C2 and 2 pF, each resistor to the DC level of the node
+* that it ends on.
+rq1p  out1p x1cm @RQ_FULL@
+rq1m  out1m x1cm @RQ_FULL@
+r21p  out1p x2cm @R2_FULL@
+r21m  out1m x2cm @R2_FULL@
 c1p   out1p 0    @CLOAD1@
 c1m   out1m 0    @CLOAD1@
-r2p   out2p mid2 @RLOAD2_FULL@
-r2m   out2m mid2 @RLOAD2_FULL@
-rmid2 mid2  vcm  1e9
+r32p  out2p x1cm @R3_FULL@
+r32m  out2m x1cm @R3_FULL@
+rn2p  out2p vcm  @RN_FULL@
+rn2m  out2m vcm  @RN_FULL@
 c2p   out2p 0    @CLOAD2@
 c2m   out2m 0    @CLOAD2@
 
@@ -75,10 +94,17 @@ foreach full 1 0
   else
     set tag = lp
     alter emode gain=0
-    alter r1p @RLOAD1_LP@
-    alter r1m @RLOAD1_LP@
-    alter r2p @RLOAD2_LP@
-    alter r2m @RLOAD2_LP@
+    alter rq1p @RQ_LP@
+    alter rq1m @RQ_LP@
+    alter r21p @R2_LP@
+    alter r21m @R2_LP@
+    alter r32p @R3_LP@
+    alter r32m @R3_LP@
+    alter rn2p @RN_LP@
+    alter rn2m @RN_LP@
+    alter vw1 dc=@WEIGHT1_LP@
+    alter vwq dc=@WEIGHTQ_LP@
+    alter vw3 dc=@WEIGHT3_LP@
   end
 
   * offset of each OTA, then the servo opened for the static transfer, which
