@@ -22,7 +22,7 @@ model's 3.478, so the noise gain was right.
 The filter does not hold the virtual grounds at vcm. At tt x1 sits at
 0.476 V and x2 at 0.468 V against 0.497 V at vcm, because the OTA outputs
 rest about 30 mV below vcm and pull the virtual grounds through RQ, R2 and R3.
-The OTAs then run their first stage lower, with more noise and about 2.5 dB
+The OTAs then run their first stage lower, with more noise and about 3 dB
 less gain. Loading the block's outputs to vcm without a 1 GΩ node alone raised
 the block noise by 15 %.
 
@@ -45,7 +45,7 @@ Fix
 Attempt 2 is the model. The OTA shares of the output noise then came within
 1 % of the transistors' (32.6 µV and 20.0 µV against 32.5 µV and 19.9 µV at
 tt), and the input-referred noise reads 64.6 µVrms against 65.7 µVrms in
-full mode and 238.9 µVrms against 266.0 µVrms in low-power mode. The gain,
-Q and cutoff moved closer too. The same block run now reads the OTAs' GBW in
+full mode and 238.9 µVrms against 266.0 µVrms in low-power mode. The gain
+and Q moved closer too, and the cutoff stayed within 0.3 %. The same block run now reads the OTAs' GBW in
 the filter position below the architecture's budget, which signoff/pending
 lists.
