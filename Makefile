@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results unit test signoff signoff-ota gmid clean
+.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results datasheet unit test signoff signoff-ota gmid clean
 
 all: ctrl
 
@@ -99,7 +99,11 @@ model-thd: deps ctrl layout
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	$(PYTHON) model/sweep_thd.py $(MODEL_RUN)/spec/model/tt/model.json \
 	    --table $(MODEL_RUN)/thd_sweep_tt.txt --plot doc/figures/thd_model_tt.png \
-	    --title "THD against swing, model from block runs at tt, full mode, 50 kHz"
+	    --title "Model THD from block runs, tt, full mode, 50 kHz"
+
+# ---- datasheet tables from the last make signoff and make results --------------------
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py
 
 # ---- tests that CI runs ---------------------------------------------------------
 unit: deps

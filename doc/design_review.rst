@@ -294,3 +294,52 @@ margins of 50.5° or more show that no loop near its margin sets the floor. A tr
 output stage half again as strong lowered the floor by about 6 dB, but it also
 moved the output operating point, so the output impedance of the second stage
 is the likely cause and was not isolated further.
+
+5 Review with the model
+-----------------------
+
+The model of the filter (model/) was built from block runs at each corner and
+compared with the transistor filter on the same corner. The cases it showed
+are listed below. Figures are from ``signoff sim signoff/biquad.toml model``
+on the extracted OTA core at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - MV1
+     - With its inputs at the CM level that the filter gives them and its
+       loads returned to the DC levels of their far ends, each OTA reads a
+       GBW of 13.1 MHz at tt and 9.9 MHz at slow in full mode, and 2.95 MHz
+       at slow in low-power mode, against the plan's 15 MHz and 3.75 MHz.
+       The virtual grounds sit 20 mV (x1) and 30 mV (x2) below vcm at tt,
+       because the OTA outputs rest about 30 mV below the trip level.
+     - Medium
+     - None yet. Every filter row holds, because C, RQ and the low-power
+       trim were centred on transistor runs. Raising the output CM to the
+       trip level is the likely fix and was not tried.
+     - model (printed), signoff/pending
+     - 13.1 / 9.9 / 17.9 MHz full, 3.97 / 2.95 / 5.57 MHz low power
+   * - MV2
+     - The first model biased its OTA blocks at vcm and read the noise 14 %
+       (full) and 34 % (low power) below the transistors.
+     - Low
+     - The OTA blocks take the filter's CM levels
+       (doc/failures/model-noise.rst).
+     - model
+     - 64.6 against 65.7 µVrms full, 238.9 against 266.0 µVrms low power, tt
+   * - MV3
+     - The model's low-power PSRR reads about 17 dB above the transistors'
+       on the same samples. It counts each OTA's own supply-to-DM gain and
+       the banks' injection into the virtual grounds, but not CM ripple that
+       bank mismatch turns differential.
+     - Low
+     - None. The transistor rows psrr_lp and psrr_lp_corners hold the limit.
+     - model, psrr
+     - 81 to 83 dB against 65 to 66 dB, two samples at tt

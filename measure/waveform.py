@@ -19,15 +19,16 @@ def run_folder():
     return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def load_columns(path, columns):
-    """Read a whitespace table of exactly `columns` numeric columns."""
+def load_columns(path, columns, least_rows=16, names=False):
+    """Read a whitespace table of exactly `columns` numeric columns, after a
+    line of vector names where `names` is set."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
-        if not fields:
+        if not fields or (names and number == 1):
             continue
         if len(fields) != columns:
             raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
@@ -35,7 +36,7 @@ def load_columns(path, columns):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    if len(rows) < 16:
+    if len(rows) < least_rows:
         raise MeasureError(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):

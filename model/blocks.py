@@ -9,6 +9,8 @@ import subprocess
 
 import numpy as np
 
+from measure.waveform import MeasureError, load_columns
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 BOLTZMANN = 1.380649e-23
@@ -98,27 +100,11 @@ def echoed(log, name):
 
 
 def table(path, columns):
-    """Numeric table that wrdata wrote, with its header line of names."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or re.match(r"[A-Za-z]", fields[0]):
-            continue
-        if len(fields) != columns:
-            raise BlockError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BlockError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise BlockError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: holds a value that is not finite")
-    return data
+    """Numeric table that wrdata wrote, with its line of vector names."""
+    try:
+        return load_columns(path, columns, least_rows=2, names=True)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def template(name, values):

@@ -17,21 +17,16 @@ xctrl en mode en_i en_b full full_b vdd 0 ctrl
 xbias en_i en_b full full_b vbp vcm vdd 0 bias
 
 * ---- common mode of the virtual grounds ---------------------------------------------
-* At DC x1 sits at the conductance-weighted mean of vcm (through R1 and the
-* source), y1 (through RQ) and the output (through R3), and x2 at y1, because
-* C2 passes no DC. Both levels pass a 1e-9 Hz low pass and a buffer, so they
-* are AC ground, and the OTAs see the input CM and CM load of the filter.
+* x1 sits at the conductance-weighted mean of vcm (through R1 and the source),
+* y1 (through RQ) and the output (through R3), and x2 at y1, because C2 passes
+* no DC. Both levels also carry the supply ripple that reaches vcm and the
+* output CM, so the OTAs see the input CM, the CM load and the CM ripple of
+* the filter.
 vw1   w1 0 dc @WEIGHT1_FULL@
 vwq   wq 0 dc @WEIGHTQ_FULL@
 vw3   w3 0 dc @WEIGHT3_FULL@
-bx1   x1cmx 0 v = v(w1)*v(vcm) + v(wq)*0.5*(v(out1p)+v(out1m)) + v(w3)*0.5*(v(out2p)+v(out2m))
-rx1   x1cmx x1lp 1e9
-cx1   x1lp  0    1
-ex1   x1cm  0    x1lp 0 1
-bx2   x2cmx 0 v = 0.5*(v(out1p)+v(out1m))
-rx2   x2cmx x2lp 1e9
-cx2   x2lp  0    1
-ex2   x2cm  0    x2lp 0 1
+bx1   x1cm 0 v = v(w1)*v(vcm) + v(wq)*0.5*(v(out1p)+v(out1m)) + v(w3)*0.5*(v(out2p)+v(out2m))
+bx2   x2cm 0 v = 0.5*(v(out1p)+v(out1m))
 
 * ---- differential drive and offset servo -------------------------------------------
 * Each input is its CM level plus or minus half of dm less the servo. The

@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet_tables.py   per-corner results tables of the datasheet
+# ----------------------------------------------------------------------------
+"""Writes the results tables of doc/datasheet.rst between its generated
+markers, from the values of two sign-off runs (extracted OTA core and
+schematic OTA) and the model bench's own figures in the extracted run."""
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+BEGIN = ".. begin generated results"
+END = ".. end generated results"
+
+# Spec rows that the model bench gives a figure for, by its printed name
+MODEL_FIGURES = {
+    "gain_full": "gain_full_db", "gain_lp": "gain_lp_db",
+    "fc_full": "fc_full_khz", "fc_lp": "fc_lp_khz",
+    "q_full": "q_full", "q_lp": "q_lp",
+    "thd_full": "thd_db", "noise_full": "noise_full_uvrms",
+    "psrr_full": "psrr_full_db", "psrr_lp": "psrr_lp_db",
+}
+
+
+def fail(message):
+    sys.exit(f"datasheet_tables.py: {message}")
+
+
+def rows_of_config():
+    """Every spec row in order, with its limit text and unit."""
+    rows = []
+    for path in ("signoff/biquad.limits.toml", "signoff/biquad.toml"):
+        data = tomllib.loads((ROOT / path).read_text())
+        for spec in data.get("spec", []):
+            bounds = []
+            if "min" in spec:
+                bounds.append(f">= {spec['min']:g}")
+            if "max" in spec:
+                bounds.append(f"<= {spec['max']:g}")
+            rows.append({"name": spec["name"], "limit": ", ".join(bounds),
+                         "unit": spec.get("unit", ""), "bounds": (spec.get("min"), spec.get("max"))})
+    return rows
+
+
+def read_values(path):
+    """row -> corner -> list of (value, where) from a run's values.csv."""
+    path = ROOT / path
+    if not path.is_file():
+        fail(f"{path} is missing")
+    table = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"]
+            corner = where.split()[0]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                fail(f"{path}: row {record['row']} at {where}: not a number: {record['value']!r}")
+            table.setdefault(record["row"], {}).setdefault(corner, []).append((value, where))
+    if not table:
+        fail(f"{path} holds no values")
+    return table
+
+
+def read_bench(run, bench, check):
+    """corner -> list of figure dicts of a bench's runs (corner and samples)."""
+    figures = {}
+    folder = ROOT / run / "spec" / bench
+    if not folder.is_dir():
+        fail(f"{folder} is missing")
+    for log in sorted(folder.glob("*/run.log")) + sorted(folder.glob("*/command.log")):
+        corner = log.parent.name.split("_sample_")[0]
+        values = {}
+        for line in log.read_text().splitlines():
+            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+        if check not in values:
+            fail(f"{log}: no figure {check}")
+        figures.setdefault(corner, []).append(values)
+    return figures
+
+
+def read_model(run):
+    return read_bench(run, "model", "fc_err_pct")
+
+
+def worst(entries, bounds):
+    """The worst of several values against the row's bounds: the least for a
+    lower bound, the greatest for an upper one, and the one furthest from the
+    middle of a window."""
+    if not entries:
+        return None
+    low, high = bounds
+    if low is not None and high is not None:
+        middle = 0.5 * (low + high)
+        return max(entries, key=lambda entry: abs(entry[0] - middle))
+    return (min if high is None else max)(entries, key=lambda entry: entry[0])
+
+
+def fmt(value):
+    if value is None:
+        return "-"
+    if value == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def table_lines(rows, extracted, schematic, model):
+    header = ("Row", "Limit", "Unit", "Source", "tt", "slow", "fast")
+    body = []
+    for row in rows:
+        name = row["name"]
+        for source, table in (("extracted", extracted), ("schematic", schematic)):
+            cells = []
+            for corner in CORNERS:
+                entries = table.get(name, {}).get(corner, [])
+                best = worst(entries, row["bounds"])
+                text = fmt(best[0]) if best else "-"
+                if best and len(entries) > 1:
+                    text += f" ({len(entries)})"
+                cells.append(text)
+            body.append((name, row["limit"], row["unit"], source, *cells))
+        key = MODEL_FIGURES.get(name)
+        if key:
+            cells = []
+            for corner in CORNERS:
+                entries = [(run[key], corner) for run in model.get(corner, []) if key in run]
+                best = worst(entries, row["bounds"])
+                text = fmt(best[0]) if best else "-"
+                if best and len(entries) > 1:
+                    text += f" ({len(entries)})"
+                cells.append(text)
+            body.append((name, row["limit"], row["unit"], "model", *cells))
+    return simple_table(header, body)
+
+
+def model_lines(model):
+    names = [("fc_err_pct", "cutoff error against the transistors, worse mode", "%"),
+             ("noise_full_uvrms", "input noise, full mode, 1 kHz to 400 kHz", "µVrms"),
+             ("noise_full_transistor_uvrms", "the same, transistor filter", "µVrms"),
+             ("noise_lp_uvrms", "input noise, low-power mode, 1 kHz to 400 kHz", "µVrms"),
+             ("noise_lp_transistor_uvrms", "the same, transistor filter", "µVrms"),
+             ("thd_db", "THD at 0.8 Vppd, 50 kHz, full mode", "dB"),
+             ("ota_gbw_full_mhz", "OTA GBW in the filter position, full mode, worse OTA", "MHz"),
+             ("ota_gbw_lp_mhz", "the same, low-power mode", "MHz"),
+             ("ota_a0_full_db", "OTA A0 into its filter load, full mode, worse OTA", "dB"),
+             ("ota_a0_lp_db", "the same, low-power mode", "dB")]
+    header = ("Figure", "Unit", "tt", "slow", "fast")
+    body = []
+    for key, words, unit in names:
+        cells = []
+        for corner in CORNERS:
+            runs = [run for run in model.get(corner, []) if key in run]
+            cells.append(fmt(runs[0][key]) if runs else "-")
+        body.append((words, unit, *cells))
+    for key, words in (("psrr_full_db", "PSRR at 100 kHz, full mode, worst sample"),
+                       ("psrr_full_transistor_db", "the same, transistor filter, same samples"),
+                       ("psrr_lp_db", "PSRR at 100 kHz, low-power mode, worst sample"),
+                       ("psrr_lp_transistor_db", "the same, transistor filter, same samples")):
+        values = [run[key] for run in model.get("tt", []) if key in run]
+        body.append((words + f" ({len(values)} at tt)", "dB", fmt(min(values)) if values else "-",
+                     "-", "-"))
+    return simple_table(header, body)
+
+
+# Bench figures that no row holds: bench, figure, words, unit, worst pick
+UNBOUND = [
+    ("idd", "idd_off_full_ua", "supply current, powered down (en low), full-mode pin", "µA", max),
+    ("idd", "idd_off_lp_ua", "supply current, powered down (en low), low-power pin", "µA", max),
+    ("noise", "in_lp_uvrms", "input noise, low-power mode, 1 kHz to 400 kHz", "µVrms", max),
+    ("noise", "in_lp_band_uvrms", "input noise, low-power mode, 1 kHz to 100 kHz", "µVrms", max),
+    ("ac", "stop_full_db", "stopband floor, full mode, 3 MHz to 10 MHz", "dB", max),
+    ("ac", "stop_lp_db", "stopband floor, low-power mode, 3 MHz to 10 MHz", "dB", max),
+    ("mismatch", "offset_worst_mv", "untrimmed output offset, worst of the samples", "mV",
+     lambda values: max(values, key=abs)),
+]
+
+
+def unbound_lines(run):
+    header = ("Figure", "Unit", "tt", "slow", "fast")
+    body = []
+    cache = {}
+    for bench, key, words, unit, pick in UNBOUND:
+        if bench not in cache:
+            cache[bench] = read_bench(run, bench, key)
+        cells = []
+        for corner in CORNERS:
+            values = [figures[key] for figures in cache[bench].get(corner, []) if key in figures]
+            cells.append(fmt(pick(values)) + (f" ({len(values)})" if len(values) > 1 else "")
+                         if values else "-")
+        body.append((words, unit, *cells))
+    return simple_table(header, body)
+
+
+def simple_table(header, body):
+    widths = [max(len(str(line[i])) for line in [header] + body) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+    for line in body:
+        out.append("  ".join(str(c).ljust(w) for c, w in zip(line, widths)).rstrip())
+    out.append(rule)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--extracted", default="build/signoff/biquad")
+    parser.add_argument("--schematic", default="build/signoff/schematic")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    args = parser.parse_args(argv)
+
+    extracted = read_values(f"{args.extracted}/spec/values.csv")
+    schematic = read_values(f"{args.schematic}/spec/values.csv")
+    model = read_model(args.extracted)
+    rows = rows_of_config()
+
+    lines = [BEGIN, "", "Table 5.1. Every row at each corner.", ""]
+    lines += table_lines(rows, extracted, schematic, model)
+    lines += ["", "Table 5.2. Figures of the extracted run that no row holds.", ""]
+    lines += unbound_lines(args.extracted)
+    lines += ["", "Table 5.3. Figures of the model bench beside the transistor filter.", ""]
+    lines += model_lines(model)
+    lines += ["", END]
+
+    path = ROOT / args.datasheet
+    text = path.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        fail(f"{path} must hold one '{BEGIN}' and one '{END}' line")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    path.write_text(head + "\n".join(lines) + tail)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

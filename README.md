@@ -11,7 +11,11 @@ OTA current and the common-mode level, so the OTA transconductance tracks the
 filter's resistors.
 
 The circuit exists as transistors. The OTA core is drawn (section 4), and
-every filter testbench simulates its extraction in both filter positions.
+every filter testbench simulates its extraction in both filter positions. A
+Python model of the filter (model/) takes its parameters from block runs at
+each corner. The datasheet, doc/datasheet.rst, gives every row at each
+corner on the schematic, on the extracted core and from the model, with the
+run that made it.
 
 ## 1 Block diagram
 
@@ -69,11 +73,8 @@ core extracted (capacitance only). Rows with samples give the worst of 20
 fixed-seed mismatch samples. The extracted column comes from `signoff run
 signoff/biquad.toml` (`make signoff`), the schematic column from the same
 configuration without the OTA's layout key, and the table was written by
-`make results` (scripts/results_table.py) from the two reports. The rows
-model_fc and the three flow rows belong to parts that are not built yet, and
-they stand in signoff/pending, which .ci/run prints. The logic bench was added
-after these runs, so its two rows still read as missing here (section 5 gives
-its figures).
+`make results` (scripts/results_table.py) from the two reports. Open items
+stand in signoff/pending, which .ci/run prints.
 
 | Row | Limit | Unit | Schematic, worst | Extracted OTA, worst |
 |---|---|---|---|---|
@@ -301,10 +302,21 @@ doc/figures.
 `make crossings` runs the testbenches once at the crossings of the corners
 that the specification's ranges allow, on two cores unless
 `CROSSINGS_FLAGS="--cores N"` says otherwise, and writes doc/crossings.rst.
-`make results` runs the configuration once more on the schematic OTA and
-prints the table of section 3 from that run and the last `make signoff`. Its configuration, scripts/crossings.toml, lies outside
-signoff/, so CI never runs it. A trial takes flags, for example
+Its configuration, scripts/crossings.toml, lies outside signoff/, so CI never
+runs it. A trial takes flags, for example
 `make crossings CROSSINGS_FLAGS="--bench ac --crossing ss_hot_high"`.
+`make results` runs the configuration once more on the schematic OTA and
+prints the table of section 3 from that run and the last `make signoff`, and
+`make datasheet` then writes the per-corner tables of doc/datasheet.rst from
+the same two runs.
+
+The model bench of signoff/biquad.toml (`python3 model/run.py`) simulates the
+OTA, bank and capacitor blocks at the corner through the sign-off header,
+builds the model of both modes from them, runs the transistor filter's ac and
+noise testbenches beside it, and prints the model's cutoff error, noise, THD
+at 0.8 Vppd and, in a mismatch sample, its PSRR next to the transistors'.
+`make model-thd` runs it once at tt and sweeps the model's THD from 0.1 to
+1.0 Vppd into doc/figures/thd_model_tt.png.
 
 The project needs ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts
 (FLOW_HOME) and the machine's sign-off command
@@ -314,8 +326,8 @@ failed is all on the pending list, which is the state of this design.
 
 ## 6 Documents
 
-doc/design_review.rst keeps the review of the plan and of the changes made
-since, with the testbench and tt figure of each finding. doc/failures/ holds
+doc/datasheet.rst is the datasheet of the IP. doc/design_review.rst keeps
+the review of the plan and of the changes made since, with the testbench and tt figure of each finding. doc/failures/ holds
 a short note for each design failure met on the way, with its cause and fix.
 doc/crossings.rst lists the figures at the crossings from the last
 `make crossings`.
