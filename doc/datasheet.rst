@@ -243,7 +243,10 @@ design with a 5 % derate at ss_n40C_1v28 and ff_100C_1v95, each with only
 its own Liberty loaded. Their figures are the logic and flow rows of table
 5.1. The slow Liberty is for 1.28 V, above the 1.14 V at which the analog
 blocks are judged, so the slow slack is somewhat optimistic for the chip's
-lowest supply.
+lowest supply. The flow synthesises its own cells from rtl/ctrl.sv, while the
+analog testbenches simulate the cell netlist of ``make ctrl``
+(scripts/ctrl_netlist.py, with buf_16 and buf_4 output drivers). The logic
+bench checks that netlist's cells as well as the RTL.
 
 10 Crossings
 ------------

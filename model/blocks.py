@@ -13,7 +13,6 @@ from measure.waveform import MeasureError, load_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
-BOLTZMANN = 1.380649e-23
 
 # Filter positions: bank name, node it ends on, side of that node
 POSITIONS = {

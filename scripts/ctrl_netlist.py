@@ -18,8 +18,9 @@ TOP = "ctrl"
 PORTS = ["en", "mode", "en_i", "en_b", "full", "full_b"]
 
 # Output drivers
-# full and full_b reach the gates of 24 transmission gates and three bias
-# leg switches, about 3.5 pF and up to 9 pF, so they get the widest buffer.
+# The widest buffers date from when full and full_b drove the 24 bank gates
+# directly. They now drive the gatedrive inverters and the bias leg switches,
+# about 50 fF, and the buffers were kept.
 DRIVERS = {
     "full": "sky130_fd_sc_hd__buf_16",
     "full_b": "sky130_fd_sc_hd__buf_16",
