@@ -113,6 +113,143 @@ tables are written by ``make datasheet`` (scripts/datasheet_tables.py) from
 those runs, and the text between the markers is generated.
 
 .. begin generated results
+
+Table 5.1. Every row at each corner.
+
+=================  ====================  =====  =========  ============  ============  ============
+Row                Limit                 Unit   Source     tt            slow          fast
+=================  ====================  =====  =========  ============  ============  ============
+gain_full          >= -0.4, <= 0.4       dB     extracted  -0.0664       -0.0666       -0.0677
+gain_full          >= -0.4, <= 0.4       dB     schematic  -0.0672       -0.0677       -0.0683
+gain_full          >= -0.4, <= 0.4       dB     model      -0.0664       -0.0651       -0.0690
+gain_lp            >= -0.4, <= 0.4       dB     extracted  -0.0458       -0.0489       -0.0434
+gain_lp            >= -0.4, <= 0.4       dB     schematic  -0.0471       -0.0505       -0.0445
+gain_lp            >= -0.4, <= 0.4       dB     model      -0.0458       -0.0478       -0.0440
+fc_full            >= 300, <= 500        kHz    extracted  382.6         306.7         489.5
+fc_full            >= 300, <= 500        kHz    schematic  382.2         306.5         488.9
+fc_full            >= 300, <= 500        kHz    model      383.5         307.6         490.6
+fc_lp              >= 75, <= 125         kHz    extracted  95.54         77.00         121.7
+fc_lp              >= 75, <= 125         kHz    schematic  95.47         76.95         121.6
+fc_lp              >= 75, <= 125         kHz    model      95.72         77.13         121.9
+thd_full           <= -46                dB     extracted  -85.79        -81.78        -88.01
+thd_full           <= -46                dB     schematic  -85.40        -81.39        -87.74
+thd_full           <= -46                dB     model      -77.11        -71.73        -81.86
+pm_dm_full         >= 45                 deg    extracted  62.10         58.85         58.66
+pm_dm_full         >= 45                 deg    schematic  64.67         60.71         60.62
+pm_dm_lp           >= 45                 deg    extracted  56.57         63.71         50.52
+pm_dm_lp           >= 45                 deg    schematic  59.47         66.44         52.03
+pm_cm_full         >= 45                 deg    extracted  111.9         114.4         110.2
+pm_cm_full         >= 45                 deg    schematic  111.8         114.3         110.1
+pm_cm_lp           >= 45                 deg    extracted  109.6         111.3         107.6
+pm_cm_lp           >= 45                 deg    schematic  110.1         111.7         108.1
+noise_full         <= 80                 uVrms  extracted  65.67         68.45         64.71
+noise_full         <= 80                 uVrms  schematic  65.84         68.79         64.78
+noise_full         <= 80                 uVrms  model      64.62         66.42         64.32
+psrr_full          >= 40                 dB     extracted  63.16 (20)    -             -
+psrr_full          >= 40                 dB     schematic  64.87 (20)    -             -
+psrr_full          >= 40                 dB     model      65.35 (5)     -             -
+psrr_lp            >= 40                 dB     extracted  59.64 (20)    -             -
+psrr_lp            >= 40                 dB     schematic  59.94 (20)    -             -
+psrr_lp            >= 40                 dB     model      68.44 (5)     -             -
+psrr_full_stretch  >= 55                 dB     extracted  63.16 (20)    -             -
+psrr_full_stretch  >= 55                 dB     schematic  64.87 (20)    -             -
+psrr_lp_stretch    >= 55                 dB     extracted  59.64 (20)    -             -
+psrr_lp_stretch    >= 55                 dB     schematic  59.94 (20)    -             -
+idd_full           <= 1100               uA     extracted  1083          -             -
+idd_full           <= 1100               uA     schematic  1056          -             -
+idd_lp             <= 320                uA     extracted  300.8         -             -
+idd_lp             <= 320                uA     schematic  293.5         -             -
+wake               <= 50                 us     extracted  14.79         17.77         11.12
+wake               <= 50                 us     schematic  14.74         17.78         11.02
+bias_start         <= 50                 us     extracted  0             0             0
+bias_start         <= 50                 us     schematic  0             0             0
+function_tt_pass   >= -1, <= 1           dB     extracted  -0.0665       -             -
+function_tt_pass   >= -1, <= 1           dB     schematic  -0.0674       -             -
+function_tt_stop   >= 20                 dB     extracted  28.65         -             -
+function_tt_stop   >= 20                 dB     schematic  28.64         -             -
+function_pass      >= -1, <= 1           dB     extracted  -0.0665       -0.0666       -0.0678
+function_pass      >= -1, <= 1           dB     schematic  -0.0674       -0.0678       -0.0685
+function_stop      >= 20                 dB     extracted  28.65         32.54         24.39
+function_stop      >= 20                 dB     schematic  28.64         32.54         24.37
+model_fc           <= 5                  %      extracted  0.2520        0.2740        0.2140
+model_fc           <= 5                  %      schematic  0.2450        0.2620        0.2040
+model_thd_stretch  <= -56                dB     extracted  -77.11        -71.73        -81.86
+model_thd_stretch  <= -56                dB     schematic  -76.94        -71.53        -81.85
+logic_bench        <= 0                         extracted  0             -             -
+logic_bench        <= 0                         schematic  0             -             -
+logic_reset        <= 0                         extracted  0             -             -
+logic_reset        <= 0                         schematic  0             -             -
+flow_clean         <= 0                         extracted  0             -             -
+flow_clean         <= 0                         schematic  0             -             -
+flow_slack_slow    >= 0                  ns     extracted  0.8991        -             -
+flow_slack_slow    >= 0                  ns     schematic  0.8991        -             -
+flow_slack_fast    >= 0                  ns     extracted  3.635         -             -
+flow_slack_fast    >= 0                  ns     schematic  3.635         -             -
+rewake             <= 50                 us     extracted  11.54         14.33         8.995
+rewake             <= 50                 us     schematic  11.48         14.27         8.960
+preset             <= 50                 us     extracted  10.88         13.94         8.510
+preset             <= 50                 us     schematic  10.89         17.07         8.525
+q_full             >= 0.6717, <= 0.7424         extracted  0.7057        0.7083        0.7045
+q_full             >= 0.6717, <= 0.7424         schematic  0.7046        0.7074        0.7030
+q_full             >= 0.6717, <= 0.7424         model      0.7036        0.7057        0.7025
+q_lp               >= 0.6717, <= 0.7424         extracted  0.7065        0.7097        0.7033
+q_lp               >= 0.6717, <= 0.7424         schematic  0.7056        0.7091        0.7023
+q_lp               >= 0.6717, <= 0.7424         model      0.7038        0.7072        0.7007
+noise_full_hot     <= 80                 uVrms  extracted  71.55         79.12         64.71
+noise_full_hot     <= 80                 uVrms  schematic  71.73         79.47         64.78
+psrr_full_corners  >= 40                 dB     extracted  -             62.27 (20)    64.25 (20)
+psrr_full_corners  >= 40                 dB     schematic  -             64.00 (20)    66.07 (20)
+psrr_lp_corners    >= 40                 dB     extracted  -             56.23 (20)    62.63 (20)
+psrr_lp_corners    >= 40                 dB     schematic  -             56.71 (20)    62.74 (20)
+mode_settle        <= 50                 us     extracted  0.4347        0.5331        0.3399
+mode_settle        <= 50                 us     schematic  0.3820        0.3792        0.3144
+mismatch_gain      >= -0.4, <= 0.4       dB     extracted  -0.0647 (20)  -0.0704 (20)  -0.0623 (20)
+mismatch_gain      >= -0.4, <= 0.4       dB     schematic  -0.0777 (20)  -0.0840 (20)  -0.0742 (20)
+mismatch_polarity  <= 0                         extracted  0 (20)        0 (20)        0 (20)
+mismatch_polarity  <= 0                         schematic  0 (20)        0 (20)        0 (20)
+model_thd          <= -46                dB     extracted  -77.11        -71.73        -81.86
+model_thd          <= -46                dB     schematic  -76.94        -71.53        -81.85
+model_psrr_full    >= 40                 dB     extracted  65.35 (5)     -             -
+model_psrr_full    >= 40                 dB     schematic  70.18 (5)     -             -
+model_psrr_lp      >= 40                 dB     extracted  68.44 (5)     -             -
+model_psrr_lp      >= 40                 dB     schematic  74.14 (5)     -             -
+=================  ====================  =====  =========  ============  ============  ============
+
+Table 5.2. Figures of the extracted run that no row holds.
+
+================================================  =====  ==========  ==========  ==========
+Figure                                            Unit   tt          slow        fast
+================================================  =====  ==========  ==========  ==========
+supply current, powered down (en low), mode high  nA     0.7208      -           -
+supply current, powered down (en low), mode low   nA     0.7208      -           -
+input noise, low-power mode, 1 kHz to 400 kHz     µVrms  266.0       354.2       206.9
+input noise, low-power mode, 1 kHz to 100 kHz     µVrms  59.79       62.59       58.55
+stopband floor, full mode, 3 MHz to 10 MHz        dB     -36.46      -40.27      -32.29
+stopband floor, low-power mode, 3 MHz to 10 MHz   dB     -45.89      -47.13      -44.82
+untrimmed output offset, worst of the samples     mV     8.859 (20)  8.842 (20)  8.897 (20)
+================================================  =====  ==========  ==========  ==========
+
+Table 5.3. Figures of the model bench beside the transistor filter.
+
+=======================================================  =====  ======  ======  ======
+Figure                                                   Unit   tt      slow    fast
+=======================================================  =====  ======  ======  ======
+cutoff error against the transistors, worse mode         %      0.2520  0.2740  0.2140
+input noise, full mode, 1 kHz to 400 kHz                 µVrms  64.62   66.42   64.32
+the same, transistor filter                              µVrms  65.67   68.45   64.71
+input noise, low-power mode, 1 kHz to 400 kHz            µVrms  238.9   315.8   187.8
+the same, transistor filter                              µVrms  266.0   354.2   206.9
+THD at 0.8 Vppd, 50 kHz, full mode                       dB     -77.11  -71.73  -81.86
+OTA GBW in the filter position, full mode, worse OTA     MHz    13.13   9.924   17.90
+the same, low-power mode                                 MHz    3.966   2.948   5.569
+OTA A0 into its filter load, full mode, worse OTA        dB     50.64   50.27   50.89
+the same, low-power mode                                 dB     50.15   49.56   50.78
+PSRR at 100 kHz, full mode, worst sample (5 at tt)       dB     65.35   -       -
+the same, transistor filter, same samples (5 at tt)      dB     64.93   -       -
+PSRR at 100 kHz, low-power mode, worst sample (5 at tt)  dB     68.44   -       -
+the same, transistor filter, same samples (5 at tt)      dB     59.64   -       -
+=======================================================  =====  ======  ======  ======
+
 .. end generated results
 
 The model reads the OTAs' GBW in their filter positions below the plan's
@@ -124,8 +261,9 @@ transistor runs, and the item stands in signoff/pending.
 6 Current, offset and area
 --------------------------
 
-The supply current at tt is the idd row of table 5.1, and the power-down
-current is in table 5.2. The extracted core draws about 27 µA more than the
+The supply current at tt is the idd row of table 5.1. The power-down current
+in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
+transient, before the enable edge. The extracted core draws about 27 µA more than the
 schematic in full mode. Its NMOS fingers of 12 µm and 14 µm and PMOS fingers
 of 25 µm are simulated apart, where the schematic has single wide devices,
 and narrow fingers carry a few percent more current per width in the kit's
@@ -224,9 +362,11 @@ position's resistors to the DC levels of their far ends. The bench then
 runs the transistor filter's ac and noise testbenches, and in a mismatch
 sample its psrr testbench, and prints both sets of figures (table 5.3).
 The model's cutoff holds within the 5 % of model_fc at every corner, its
-noise reads a few percent low in full mode and about 10 % low in low-power
-mode, and its low-power PSRR is optimistic, because it leaves out common-mode
-ripple that bank mismatch turns differential. The history of the noise
+noise reads up to 3 % low in full mode and about 10 % low in low-power mode,
+and its full-mode PSRR agrees with the transistors' within about 5 dB in the
+same five sample runs. Each run's seed draws the block decks' mismatch apart
+from the filter's, so the two agree in spread and not sample by sample. Its low-power PSRR reads 4 dB to 16 dB high, because it leaves out
+common-mode ripple that bank mismatch turns differential. The history of the noise
 figure is in doc/failures/model-noise.rst.
 
 9 Control logic

@@ -331,15 +331,19 @@ on the extracted OTA core at the named corner.
        (full) and 34 % (low power) below the transistors.
      - Low
      - The OTA blocks take the filter's CM levels
-       (doc/failures/model-noise.rst).
+       (doc/failures/model-noise.rst). Low-power noise still reads about
+       10 % low at every corner.
      - model
      - 64.6 against 65.7 µVrms full, 238.9 against 266.0 µVrms low power, tt
    * - MV3
-     - The model's low-power PSRR reads about 17 dB above the transistors'
-       on the same samples. It counts each OTA's own supply-to-DM gain and
-       the banks' injection into the virtual grounds, but not CM ripple that
-       bank mismatch turns differential.
+     - The model's low-power PSRR reads 4 dB to 16 dB above the transistors'
+       in the same five sample runs, while its full-mode PSRR agrees within
+       about 5 dB. The block decks draw their own mismatch in each run. It counts each OTA's own supply-to-DM gain with the CM ripple
+       that the filter puts on its inputs, and the banks' injection into the
+       virtual grounds, but not CM ripple that bank mismatch turns
+       differential.
      - Low
      - None. The transistor rows psrr_lp and psrr_lp_corners hold the limit.
      - model, psrr
-     - 81 to 83 dB against 65 to 66 dB, two samples at tt
+     - Worst of five at tt: 68.4 against 59.6 dB (low power), 65.4 against
+       64.9 dB (full)

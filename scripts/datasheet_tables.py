@@ -78,7 +78,7 @@ def read_bench(run, bench, check):
         corner = log.parent.name.split("_sample_")[0]
         values = {}
         for line in log.read_text().splitlines():
-            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
             if match:
                 try:
                     values[match.group(1)] = float(match.group(2))
@@ -86,6 +86,7 @@ def read_bench(run, bench, check):
                     continue
         if check not in values:
             fail(f"{log}: no figure {check}")
+        values["sample"] = "_sample_" in log.parent.name
         figures.setdefault(corner, []).append(values)
     return figures
 
@@ -135,7 +136,10 @@ def table_lines(rows, extracted, schematic, model):
         if key:
             cells = []
             for corner in CORNERS:
-                entries = [(run[key], corner) for run in model.get(corner, []) if key in run]
+                # Mismatch rows take the samples, the others the corner run
+                sampled = name.startswith("psrr")
+                entries = [(run[key], corner) for run in model.get(corner, [])
+                           if key in run and run["sample"] == sampled]
                 best = worst(entries, row["bounds"])
                 text = fmt(best[0]) if best else "-"
                 if best and len(entries) > 1:
@@ -161,7 +165,7 @@ def model_lines(model):
     for key, words, unit in names:
         cells = []
         for corner in CORNERS:
-            runs = [run for run in model.get(corner, []) if key in run]
+            runs = [run for run in model.get(corner, []) if key in run and not run["sample"]]
             cells.append(fmt(runs[0][key]) if runs else "-")
         body.append((words, unit, *cells))
     for key, words in (("psrr_full_db", "PSRR at 100 kHz, full mode, worst sample"),
@@ -176,14 +180,14 @@ def model_lines(model):
 
 # Bench figures that no row holds: bench, figure, words, unit, worst pick
 UNBOUND = [
-    ("idd", "idd_off_full_ua", "supply current, powered down (en low), full-mode pin", "µA", max),
-    ("idd", "idd_off_lp_ua", "supply current, powered down (en low), low-power pin", "µA", max),
-    ("noise", "in_lp_uvrms", "input noise, low-power mode, 1 kHz to 400 kHz", "µVrms", max),
-    ("noise", "in_lp_band_uvrms", "input noise, low-power mode, 1 kHz to 100 kHz", "µVrms", max),
-    ("ac", "stop_full_db", "stopband floor, full mode, 3 MHz to 10 MHz", "dB", max),
-    ("ac", "stop_lp_db", "stopband floor, low-power mode, 3 MHz to 10 MHz", "dB", max),
+    ("idd", "idd_off_full_ua", "supply current, powered down (en low), mode high", "nA", max, 1e3),
+    ("idd", "idd_off_lp_ua", "supply current, powered down (en low), mode low", "nA", max, 1e3),
+    ("noise", "in_lp_uvrms", "input noise, low-power mode, 1 kHz to 400 kHz", "µVrms", max, 1),
+    ("noise", "in_lp_band_uvrms", "input noise, low-power mode, 1 kHz to 100 kHz", "µVrms", max, 1),
+    ("ac", "stop_full_db", "stopband floor, full mode, 3 MHz to 10 MHz", "dB", max, 1),
+    ("ac", "stop_lp_db", "stopband floor, low-power mode, 3 MHz to 10 MHz", "dB", max, 1),
     ("mismatch", "offset_worst_mv", "untrimmed output offset, worst of the samples", "mV",
-     lambda values: max(values, key=abs)),
+     lambda values: max(values, key=abs), 1),
 ]
 
 
@@ -191,12 +195,12 @@ def unbound_lines(run):
     header = ("Figure", "Unit", "tt", "slow", "fast")
     body = []
     cache = {}
-    for bench, key, words, unit, pick in UNBOUND:
+    for bench, key, words, unit, pick, scale in UNBOUND:
         if bench not in cache:
             cache[bench] = read_bench(run, bench, key)
         cells = []
         for corner in CORNERS:
-            values = [figures[key] for figures in cache[bench].get(corner, []) if key in figures]
+            values = [scale * figures[key] for figures in cache[bench].get(corner, []) if key in figures]
             cells.append(fmt(pick(values)) + (f" ({len(values)})" if len(values) > 1 else "")
                          if values else "-")
         body.append((words, unit, *cells))

@@ -70,7 +70,7 @@ The pins of the top level are listed in the following table.
 The following table gives every row of the filter's configuration at its
 worst corner over tt, slow and fast, on the schematic and with the drawn OTA
 core extracted (capacitance only). Rows with samples give the worst of 20
-fixed-seed mismatch samples. The extracted column comes from `signoff run
+fixed-seed mismatch samples (5 for the model's PSRR rows). The extracted column comes from `signoff run
 signoff/biquad.toml` (`make signoff`), the schematic column from the same
 configuration without the OTA's layout key, and the table was written by
 `make results` (scripts/results_table.py) from the two reports. Open items
@@ -98,12 +98,12 @@ stand in signoff/pending, which .ci/run prints.
 | function_tt_stop | at least 20 | dB | 28.64 at tt | 28.65 at tt |
 | function_pass | at least -1, at most 1 | dB | -0.0685 at fast | -0.0678 at fast |
 | function_stop | at least 20 | dB | 24.37 at fast | 24.39 at fast |
-| model_fc |  |  | there is no [[bench]] named model yet | there is no [[bench]] named model yet |
-| logic_bench |  |  | there is no [[bench]] named logic yet | there is no [[bench]] named logic yet |
-| logic_reset |  |  | there is no [[bench]] named logic yet | there is no [[bench]] named logic yet |
-| flow_clean |  |  | there is no [[bench]] named flow yet | there is no [[bench]] named flow yet |
-| flow_slack_slow |  |  | there is no [[bench]] named flow yet | there is no [[bench]] named flow yet |
-| flow_slack_fast |  |  | there is no [[bench]] named flow yet | there is no [[bench]] named flow yet |
+| model_fc | at most 5 | % | 0.262 at slow | 0.274 at slow |
+| logic_bench | at most 0 |  | 0 at tt | 0 at tt |
+| logic_reset | at most 0 |  | 0 at tt | 0 at tt |
+| flow_clean | at most 0 |  | 0 at tt | 0 at tt |
+| flow_slack_slow | at least 0 | ns | 0.8991 at tt | 0.8991 at tt |
+| flow_slack_fast | at least 0 | ns | 3.635 at tt | 3.635 at tt |
 | rewake | at most 50 | us | 14.27 at slow | 14.33 at slow |
 | preset | at most 50 | us | 17.07 at slow | 13.94 at slow |
 | q_full | at least 0.6717, at most 0.7424 |  | 0.703 at fast | 0.7045 at fast |
@@ -114,6 +114,9 @@ stand in signoff/pending, which .ci/run prints.
 | mode_settle | at most 50 | us | 0.382 at tt | 0.5331 at slow |
 | mismatch_gain | at least -0.4, at most 0.4 | dB | -0.08402 at slow sample 16 | -0.07044 at slow sample 4 |
 | mismatch_polarity | at most 0 |  | 0 at tt sample 1 | 0 at tt sample 1 |
+| model_thd | at most -46 | dB | -71.53 at slow | -71.73 at slow |
+| model_psrr_full | at least 40 | dB | 70.18 at tt sample 5 | 65.35 at tt sample 5 |
+| model_psrr_lp | at least 40 | dB | 74.14 at tt sample 5 | 68.44 at tt sample 3 |
 
 The extracted core draws 27 µA more in full mode than the schematic. Its
 14 µm and 12 µm NMOS fingers and 25 µm PMOS fingers are simulated apart,
@@ -322,7 +325,10 @@ The project needs ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts
 (FLOW_HOME) and the machine's sign-off command
 `signoff`, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
-failed is all on the pending list, which is the state of this design.
+failed is all on the pending list. Both configurations end SIGNOFF PASS. The
+rows left in signoff/pending are the project's own (crossing cases, a budget
+of the plan that the OTA misses in its filter position, and finds in documents
+that the project does not own), which the sign-off does not judge.
 
 ## 6 Documents
 
