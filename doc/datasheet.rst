@@ -263,11 +263,11 @@ transistor runs, and the item stands in signoff/pending.
 
 The supply current at tt is the idd row of table 5.1. The power-down current
 in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
-transient, before the enable edge. The extracted core draws about 27 µA more than the
-schematic in full mode. Its NMOS fingers of 12 µm and 14 µm and PMOS fingers
-of 25 µm are simulated apart, where the schematic has single wide devices,
-and narrow fingers carry a few percent more current per width in the kit's
-model bins. The offset is not trimmed and has no limit. Table 5.2 gives the
+transient, before the enable edge. The extracted core draws about 27 µA more
+than the schematic in full mode. Its NMOS fingers of 12 µm and 14 µm and PMOS fingers
+of 25 µm are simulated apart, where the schematic has single wide devices.
+A lone-device check at ss found narrow fingers off by several percent of
+current per width, which is the likely cause. The offset is not trimmed and has no limit. Table 5.2 gives the
 worst output offset of the 20 samples at each corner from the mismatch
 testbench.
 
