@@ -19,16 +19,29 @@ def run_folder():
     return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def _numeric(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def load_columns(path, columns, least_rows=16, names=False):
     """Read a whitespace table of exactly `columns` numeric columns, after a
     line of vector names where `names` is set."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if names:
+        if not lines or not lines[0].split() or _numeric(lines[0].split()[0]):
+            raise MeasureError(f"{path}:1: expected a line of vector names")
+        lines = [""] + lines[1:]
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(lines, start=1):
         fields = line.split()
-        if not fields or (names and number == 1):
+        if not fields:
             continue
         if len(fields) != columns:
             raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")

@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import cutoff, qfit, thd  # noqa: E402
+from measure.waveform import MeasureError, load_columns  # noqa: E402
 
 
 def write(path, columns):
@@ -205,3 +206,19 @@ def test_second_sweep_garbled_prints_no_figure(tmp_path):
     result = run("cutoff.py", "ac_full.txt:full", "ac_lp.txt:lp", cwd=tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ---- tables with a line of vector names --------------------------------------------
+def test_named_table_skips_its_names(tmp_path):
+    path = tmp_path / "static_full.txt"
+    path.write_text("v-sweep y1 y2\n-1e-3 -0.5 -0.4\n0 0 0\n1e-3 0.5 0.4\n")
+    data = load_columns(path, 3, least_rows=2, names=True)
+    assert data.shape == (3, 3)
+    assert data[0, 1] == -0.5
+
+
+def test_named_table_without_its_names_fails(tmp_path):
+    path = tmp_path / "static_full.txt"
+    path.write_text("-1e-3 -0.5 -0.4\n0 0 0\n1e-3 0.5 0.4\n")
+    with pytest.raises(MeasureError, match="expected a line of vector names"):
+        load_columns(path, 3, least_rows=2, names=True)

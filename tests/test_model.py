@@ -180,8 +180,11 @@ def test_garbled_block_table_fails(tmp_path):
     path.write_text("v-sweep y1 y2\n-1e-3 0.1 0.2\n0 0.0 nan?\n1e-3 -0.1 -0.2\n")
     with pytest.raises(blocks.BlockError, match="not a number"):
         blocks.table(path, 3)
-    path.write_text("-1e-3 0.1\n0 0.0\n")
+    path.write_text("v-sweep y1\n-1e-3 0.1\n0 0.0\n")
     with pytest.raises(blocks.BlockError, match="expected 3 columns"):
+        blocks.table(path, 3)
+    path.write_text("-1e-3 0.1 0.2\n0 0.0 0.0\n")
+    with pytest.raises(blocks.BlockError, match="vector names"):
         blocks.table(path, 3)
 
 
