@@ -16,7 +16,7 @@ xmode mode_level mode pin
 vlow  sig mid dc 0 sin(0 0.1 20k)
 vhigh mid 0 dc 0 sin(0 0.1 2meg)
 xdrv  sig vcm inp inm drive
-xdut  inp inm outp outm vcm en mode vdd 0 biquad
+xdut  inp inm outp outm vcm en mode 0 0 0 0 0 vdd 0 biquad
 rlp   outp vcm 30k
 rlm   outm vcm 30k
 clp   outp 0 2p

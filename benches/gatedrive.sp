@@ -13,8 +13,8 @@ xen   en_level en pin
 xmode mode_level mode pin
 
 * ---- logic and drivers -----------------------------------------------------------
-xctrl en mode en_i en_b full full_b vdd 0 ctrl
-xgate full full_b gate_n gate_p quiet vdd 0 gatedrive
+xctrl en mode 0 0 0 0 0 en_i en_b full full_b t4 t3 t2 t1 t0 vdd 0 ctrl
+xgate full full_b t4 t3 t2 t1 t0 gate_n gate_p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 quiet vdd 0 gatedrive
 
 * ---- the eight banks of the filter ---------------------------------------------------
 * Both bank ends sit at 0.49 V, the trip level at tt.

@@ -25,14 +25,14 @@ xmode mode_level mode pin
 * ---- filter, source and next stage --------------------------------------------------
 vsig  sig 0 dc 0 ac 1 pwl(0 0 25u 0 25.1u 0.1 75u 0.1 75.1u 0)
 xdrv  sig vcm inp inm drive
-xdut  inp inm outp outm vcm en mode vdd 0 biquad
+xdut  inp inm outp outm vcm en mode 0 0 0 0 0 vdd 0 biquad
 xnext outp outm vcm en mode vdd 0 nextstage
 
 * ---- OTA alone ---------------------------------------------------------------------
 * A third OTA with its own mismatch, biased from the filter's vbp and vcm so
 * that it follows the mode. A DC servo on its differential output closes only
 * below a few nHz, and its load is RQ || R2 of the mode and 5 pF per side.
-evbp_a  vbp_a  0  xdut.vbp 0 1
+evbp_a  vbp_a  0  xdut.xcore.vbp 0 1
 vdm_a   dm_a   0  dc 0 ac 1
 efb_a   fbx_a  0  outa_p outa_m 1
 rfb_a   fbx_a  fb_a  1e9

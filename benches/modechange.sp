@@ -22,7 +22,7 @@ xmode mode_level mode pin
 * 0.1 V differential keeps each input within 50 mV of vcm
 vsig  sig 0 dc 0.1
 xdrv  sig vcm inp inm drive
-xdut  inp inm outp outm vcm en mode vdd 0 biquad
+xdut  inp inm outp outm vcm en mode 0 0 0 0 0 vdd 0 biquad
 xnext outp outm vcm en mode vdd 0 nextstage
 
 .control

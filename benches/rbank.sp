@@ -16,8 +16,8 @@ ilp   vdd trip_lp 2u
 xrepl trip_lp trip_lp 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Gate drivers, one per mode
-xgfull vdd 0   gn_full gp_full quiet_full vdd 0 gatedrive
-xglp   0   vdd gn_lp   gp_lp   quiet_lp   vdd 0 gatedrive
+xgfull vdd 0   0 0 0 0 0 gn_full gp_full tnf4 tnf3 tnf2 tnf1 tnf0 tpf4 tpf3 tpf2 tpf1 tpf0 quiet_full vdd 0 gatedrive
+xglp   0   vdd 0 0 0 0 0 gn_lp   gp_lp   tnl4 tnl3 tnl2 tnl1 tnl0 tpl4 tpl3 tpl2 tpl1 tpl0 quiet_lp   vdd 0 gatedrive
 
 * Banks under test
 * Both ends sit at the trip level. The ac source on b stands in for the

@@ -2,13 +2,14 @@ stab: loop gains of the closed filter at each OTA output and CM link
 * ============================================================================
 * stab.sp   DM and CM phase margins in the closed filter
 * ============================================================================
-* The filter is assembled here from its leaf cells, with a zero-volt probe
-* and a current injector in each OTA output and in each cmo to cmi link.
 * Loop gain comes from the general feedback theorem with two AC runs per loop
 * (voltage injection, then current injection). The DM loops are driven in
 * antiphase on both output lines, the network CM loop in phase.
 .include ip/biquad.spice
 .include benches/fixture.spice
+
+* Trim code of the run; the end codes -16 and +15 are rows of their own
+.param code = 0
 
 * ---- supply and pins ----------------------------------------------------------
 vsup  vdd 0 {vdd}
@@ -17,50 +18,27 @@ emode mode_level 0 vdd 0 1
 xen   en_level en pin
 xmode mode_level mode pin
 
-* ---- control and bias -------------------------------------------------------------
-xctrl en mode en_i en_b full full_b vdd 0 ctrl
-xbias en_i en_b full full_b vbp vcm vdd 0 bias
-xgate full full_b gate_n gate_p quiet vdd 0 gatedrive
+* ---- filter core with its probes -----------------------------------------------------
+* The core's OTA outputs and cmo to cmi links come out as port pairs, which
+* ip/biquad.spice joins. Here each pair is joined through a zero-volt probe
+* with a current injector beside it.
+xcore inp inm outp outm vcm en mode trim4 trim3 trim2 trim1 trim0 vdd 0
++     o1p o1m y1p y1m o2p o2m cmo1 cmi1 cmo2 cmi2 biquad_core
+xtrim trim4 trim3 trim2 trim1 trim0 trimpins code={code}
 
-* ---- OTA1 with its probes -----------------------------------------------------------
-xota1 x1p x1m o1p o1m vbp cmo1 cmi1 vdd 0 ota
 vp1p  y1p o1p dc 0 ac 0
 vp1m  y1m o1m dc 0 ac 0 180
 ip1p  0 y1p dc 0 ac 0
 ip1m  0 y1m dc 0 ac 0 180
 vc1   cmi1 cmo1 dc 0 ac 0
 ic1   0 cmi1 dc 0 ac 0
-xr1p  inp x1m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
-xr1m  inm x1p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
-xrqp  y1p x1m gate_n gate_p quiet 0 rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
-xrqm  y1m x1p gate_n gate_p quiet 0 rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
-xc1p  x1m y1p 0 carray
-xc1m  x1p y1m 0 carray
 
-* ---- OTA2 with its probes -------------------------------------------------------------
-xota2 x2p x2m o2p o2m vbp cmo2 cmi2 vdd 0 ota
 vp2p  outp o2p dc 0 ac 0
 vp2m  outm o2m dc 0 ac 0 180
 ip2p  0 outp dc 0 ac 0
 ip2m  0 outm dc 0 ac 0 180
 vc2   cmi2 cmo2 dc 0 ac 0
 ic2   0 cmi2 dc 0 ac 0
-xr2p  y1p x2m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
-xr2m  y1m x2p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
-xc2p  x2m outp 0 carray
-xc2m  x2p outm 0 carray
-xr3p  outp x1p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
-xr3m  outm x1m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
-
-* ---- wire loads as in the top level -----------------------------------------------------
-cx1p x1p 0 30f
-cx1m x1m 0 30f
-cx2p x2p 0 30f
-cx2m x2m 0 30f
-cy1p y1p 0 40f
-cy1m y1m 0 40f
-coutp outp 0 60f
-coutm outm 0 60f
 
 * ---- source and next-stage load -----------------------------------------------------------
 vsig  sig 0 dc 0

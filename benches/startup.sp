@@ -21,14 +21,14 @@ xmode mode_level mode pin
 * 0.1 V differential keeps each input within 50 mV of vcm
 vsig  sig 0 dc 0.1
 xdrv  sig vcm inp inm drive
-xdut  inp inm outp outm vcm en mode vdd 0 biquad
+xdut  inp inm outp outm vcm en mode 0 0 0 0 0 vdd 0 biquad
 rlp   outp vcm 30k
 rlm   outm vcm 30k
 clp   outp 0 2p
 clm   outm 0 2p
 
 .control
-save v(outp) v(outm) v(inp) v(inm) v(xdut.vbp)
+save v(outp) v(outm) v(inp) v(inm) v(xdut.xcore.vbp)
 set wr_singlescale
 set worst = 0
 foreach full 1 0
@@ -44,17 +44,17 @@ foreach full 1 0
   let vin = v(inp)-v(inm)
   meas tran expected find vin at=80u
   let vout = v(outp)-v(outm)
-  wrdata startup_{$tag}.txt vout v(xdut.vbp)
+  wrdata startup_{$tag}.txt vout v(xdut.xcore.vbp)
   meas tran final find vout at=80u
   let final_error = abs(final/expected-1)
   let error = abs(vout-final)/abs(final)
   let cm = (v(outp)+v(outm))/2
   meas tran cm_end find cm at=80u
-  meas tran vbp_end find v(xdut.vbp) at=80u
+  meas tran vbp_end find v(xdut.xcore.vbp) at=80u
   meas tran t_settle when error=0.01 cross=last
   let cm_error = abs(cm-cm_end)
   meas tran t_cm when cm_error=0.01 cross=last
-  let vbp_error = abs(v(xdut.vbp)-vbp_end)
+  let vbp_error = abs(v(xdut.xcore.vbp)-vbp_end)
   meas tran t_bias when vbp_error=0.01 cross=last
   let settle = (t_settle-2e-6)*1e6
   if final_error > 0.047

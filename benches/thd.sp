@@ -6,6 +6,9 @@ thd: distortion of a 0.8 Vppd 50 kHz output in full mode
 .include benches/fixture.spice
 .option reltol=1e-4
 
+* Trim code of the run; the end codes -16 and +15 are rows of their own
+.param code = 0
+
 * ---- supply and pins ----------------------------------------------------------
 vsup  vdd 0 {vdd}
 een   en_level 0 vdd 0 1
@@ -17,7 +20,8 @@ xmode mode_level mode pin
 * 0.4 V peak differential gives 0.8 Vppd at the output
 vsig  sig 0 dc 0 sin(0 0.4 50k)
 xdrv  sig vcm inp inm drive
-xdut  inp inm outp outm vcm en mode vdd 0 biquad
+xdut  inp inm outp outm vcm en mode trim4 trim3 trim2 trim1 trim0 vdd 0 biquad
+xtrim trim4 trim3 trim2 trim1 trim0 trimpins code={code}
 rlp   outp vcm 30k
 rlm   outm vcm 30k
 clp   outp 0 2p

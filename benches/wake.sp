@@ -20,7 +20,7 @@ xmode mode_level mode pin
 vsig  sig 0 dc 0.1
 vhigh cm_high vcm dc 0.05
 xdrv  sig cm_high inp inm drive
-xdut  inp inm outp outm vcm en mode vdd 0 biquad
+xdut  inp inm outp outm vcm en mode 0 0 0 0 0 vdd 0 biquad
 rlp   outp vcm 30k
 rlm   outm vcm 30k
 clp   outp 0 2p

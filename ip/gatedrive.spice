@@ -1,8 +1,8 @@
 * ============================================================================
-* gatedrive.spice   quiet rail and bank switch gate drivers
+* gatedrive.spice   quiet rail and switch gate drivers
 * ============================================================================
 
-.subckt gatedrive full full_b gate_n gate_p quiet vdd vss
+.subckt gatedrive full full_b t4 t3 t2 t1 t0 gate_n gate_p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 quiet vdd vss
 
 * ---- quiet rail --------------------------------------------------------------
 * Every bank gate line that rests high, the dummy gates and the deep n-wells
@@ -45,8 +45,43 @@ xnn gate_n full_b vss   vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xpp gate_p full   quiet quiet sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnp gate_p full   vss   vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.05 us to 0.33 us rise and 11 ns to 17 ns fall into eight banks
 
+* ---- trim lines --------------------------------------------------------------
+* Two inverters on the quiet rail per group bit: tp is the inverse of t and
+* tn follows t, so a group is in when its t is high. Both are long, to keep
+* their leakage off the rail, since the trim code is static.
+xpp4 tp4 t4  quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnp4 tp4 t4  vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn4 tn4 tp4 quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnn4 tn4 tp4 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpp3 tp3 t3  quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnp3 tp3 t3  vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn3 tn3 tp3 quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnn3 tn3 tp3 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpp2 tp2 t2  quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnp2 tp2 t2  vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn2 tn2 tp2 quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnn2 tn2 tp2 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpp1 tp1 t1  quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnp1 tp1 t1  vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn1 tn1 tp1 quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnn1 tn1 tp1 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpp0 tp0 t0  quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnp0 tp0 t0  vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn0 tn0 tp0 quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnn0 tn0 tp0 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ---- wire load estimate ------------------------------------------------------
 cwn gate_n vss 50f
 cwp gate_p vss 50f
 cwq quiet  vss 20f
+cwt4 tn4 vss 40f
+cwt3 tn3 vss 30f
+cwt2 tn2 vss 20f
+cwt1 tn1 vss 20f
+cwt0 tn0 vss 20f
+cwp4 tp4 vss 40f
+cwp3 tp3 vss 30f
+cwp2 tp2 vss 20f
+cwp1 tp1 vss 20f
+cwp0 tp0 vss 20f
 .ends gatedrive

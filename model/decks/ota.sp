@@ -13,7 +13,7 @@ emode mode_level 0 vdd 0 1
 xen   en_level en pin
 xmode mode_level mode pin
 
-xctrl en mode en_i en_b full full_b vdd 0 ctrl
+xctrl en mode 0 0 0 0 0 en_i en_b full full_b t4 t3 t2 t1 t0 vdd 0 ctrl
 xbias en_i en_b full full_b vbp vcm vdd 0 bias
 
 * ---- common mode of the virtual grounds ---------------------------------------------

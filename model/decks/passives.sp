@@ -13,9 +13,9 @@ emode mode_level 0 vdd 0 1
 xen   en_level en pin
 xmode mode_level mode pin
 
-xctrl en mode en_i en_b full full_b vdd 0 ctrl
+xctrl en mode 0 0 0 0 0 en_i en_b full full_b t4 t3 t2 t1 t0 vdd 0 ctrl
 xbias en_i en_b full full_b vbp vcm vdd 0 bias
-xgate full full_b gate_n gate_p quiet vdd 0 gatedrive
+xgate full full_b t4 t3 t2 t1 t0 gate_n gate_p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 quiet vdd 0 gatedrive
 ehold hold 0 vcm 0 1
 
 * ---- banks in their filter positions --------------------------------------------
@@ -50,7 +50,7 @@ xr3m    a_r3m b_r3m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
 * virtual ground.
 vc_bot  c_bot hold dc 0 ac 0
 vc_top  c_top hold dc 0
-xcarray c_top c_bot 0 carray
+xcarray c_top c_bot tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet 0 carray
 
 .control
 set wr_singlescale
