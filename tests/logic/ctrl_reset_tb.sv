@@ -7,31 +7,33 @@
 
 module ctrl_reset_tb;
 
-    localparam int COPIES   = 4;
-    localparam int CHANGES  = 16;
-    localparam int OUTPUTS  = 4;
+    localparam int COPIES   = 128;
+    localparam int CHANGES  = COPIES - 1;
+    localparam int OUTPUTS  = 9;
+    localparam int REPORTED = 20;
     localparam int EXPECTED = COPIES * (CHANGES + 1) * OUTPUTS;
-
-    // De Bruijn order of the four vectors, first in the top bits, so every
-    // transition between two vectors occurs exactly once
-    localparam logic [2*CHANGES-1:0] WALK = {2'd0, 2'd0, 2'd1, 2'd0, 2'd2, 2'd0, 2'd3, 2'd1,
-                                             2'd1, 2'd2, 2'd1, 2'd3, 2'd2, 2'd2, 2'd3, 2'd3};
 
     int checks   = 0;
     int unknowns = 0;
 
-    // ---- one copy for each input vector at power-up -------------------------
-    logic [1:0] inputs [COPIES] = '{2'd0, 2'd1, 2'd2, 2'd3};
-    wire  [3:0] outputs [COPIES];
+    // ---- one copy for each input word {en, mode, trim} at power-up ----------
+    logic [6:0] inputs  [COPIES];
+    wire  [8:0] outputs [COPIES];
+
+    initial
+        for (int copy = 0; copy < COPIES; copy++)
+            inputs[copy] = 7'(copy);
 
     for (genvar copy = 0; copy < COPIES; copy++) begin : copies
         ctrl dut (
-            .en     (inputs[copy][1]),
-            .mode   (inputs[copy][0]),
-            .en_i   (outputs[copy][3]),
-            .en_b   (outputs[copy][2]),
-            .full   (outputs[copy][1]),
-            .full_b (outputs[copy][0])
+            .en     (inputs[copy][6]),
+            .mode   (inputs[copy][5]),
+            .trim   (inputs[copy][4:0]),
+            .en_i   (outputs[copy][8]),
+            .en_b   (outputs[copy][7]),
+            .full   (outputs[copy][6]),
+            .full_b (outputs[copy][5]),
+            .t      (outputs[copy][4:0])
         );
     end
 
@@ -47,19 +49,28 @@ module ctrl_reset_tb;
                 // for any value, so the bit is compared with both levels instead
                 if (value !== 1'b0 && value !== 1'b1) begin
                     unknowns++;
-                    $display("ctrl_reset_tb: copy %0d, inputs %b, output bit %0d is %b %s",
-                             copy, inputs[copy], bit_index, value, when);
+                    if (unknowns <= REPORTED)
+                        $display("ctrl_reset_tb: copy %0d, inputs %b, output bit %0d is %b %s",
+                                 copy, inputs[copy], bit_index, value, when);
                 end
             end
     endtask
 
+    // ---- offsets of the walk ----------------------------------------------------
+    // The offsets 0, 1, -1, 2, -2 ... 64 visit every word once, and their 127
+    // steps are the 127 nonzero differences modulo 128. With each copy started
+    // at its own word, every change between two words occurs exactly once.
+    function automatic logic [6:0] offset(input int position);
+        return (position % 2 == 1) ? 7'((position + 1) / 2) : 7'(COPIES - position / 2);
+    endfunction
+
     initial begin
         inspect("after power-up");
 
-        for (int change = 0; change < CHANGES; change++) begin
+        for (int change = 1; change <= CHANGES; change++) begin
             for (int copy = 0; copy < COPIES; copy++)
-                inputs[copy] = WALK[2 * (CHANGES - 1 - change) +: 2] + 2'(copy);
-            inspect($sformatf("after change %0d", change + 1));
+                inputs[copy] = 7'(copy) + offset(change);
+            inspect($sformatf("after change %0d", change));
         end
 
         // Fewer checks than planned count as unknowns
