@@ -46,8 +46,8 @@ echo "c_unit_ff = $&c_unit_ff"
 * ---- Ron of the 16-unit group ----------------------------------------------------------
 * k = -1 leaves group 4 alone in. With the top at ac ground the group's
 * current is its units' current, so Ron follows from the plate voltage. The
-* plate's own parasitics are counted as units, which reads Ron a few
-* percent high.
+* magnitude is taken, which counts the plate's own parasitics as Ron and
+* reads a few percent high.
 alter vt4 dc=$vdd_level
 alter vt3 dc=$vdd_level
 alter vt2 dc=$vdd_level
@@ -56,7 +56,7 @@ alter vt0 dc=$vdd_level
 alter vbot acmag=1
 ac lin 1 1meg 1meg
 let plate = v(xarr.plate4)
-let ron = real((1 - plate)/(j(2*pi*1e6)*16*$c_unit*plate))
+let ron = mag((1 - plate)/(j(2*pi*1e6)*16*$c_unit*plate))
 echo "ron16_ohm = $&ron"
 alter vbot acmag=0
 
