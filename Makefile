@@ -89,6 +89,16 @@ figures: deps ctrl layout
 	$(PLOT) psrr $(FIGURE_RUN)/psrr_sweep/spec/psrr_sweep --out doc/figures/psrr_tt.png
 	$(PLOT) wake $(FIGURE_RUN)/startup/spec/startup/tt --out doc/figures/wake_tt.png
 
+# ---- cutoff against trim code, outside CI --------------------------------------------
+# The ac testbench at every code and corner, 96 runs, then the curve and the
+# datasheet's table of the cutoff at every code at tt.
+TRIM_CODES := -16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,-5,-4,-3,-2,-1,0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+.PHONY: trim-figure
+trim-figure: deps ctrl layout
+	signoff sim $(CONFIG) ac --corner tt,slow,fast --at code=$(TRIM_CODES) -j 4 --out $(FIGURE_RUN)/trim
+	$(PLOT) trim $(FIGURE_RUN)/trim/spec/ac --table doc/datasheet.rst --out doc/figures/trim_codes.png
+
 # ---- model THD against swing, outside CI -------------------------------------------
 # One model run at tt gives the block parameters; the sweep then runs the
 # model alone.

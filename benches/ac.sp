@@ -5,6 +5,9 @@ ac: passband gain and cutoff of the filter in both modes
 .include ip/biquad.spice
 .include benches/fixture.spice
 
+* Trim code of the run; the locked rows read the untrimmed filter, k = 0
+.param code = 0
+
 * ---- supply and pins ----------------------------------------------------------
 vsup  vdd 0 {vdd}
 een   en_level 0 vdd 0 1
@@ -15,7 +18,8 @@ xmode mode_level mode pin
 * ---- filter, source and next-stage load -------------------------------------------
 vsig  sig 0 dc 0 ac 1
 xdrv  sig vcm inp inm drive
-xdut  inp inm outp outm vcm en mode 0 0 0 0 0 vdd 0 biquad
+xdut  inp inm outp outm vcm en mode trim4 trim3 trim2 trim1 trim0 vdd 0 biquad
+xtrim trim4 trim3 trim2 trim1 trim0 trimpins code={code}
 rlp   outp vcm 30k
 rlm   outm vcm 30k
 clp   outp 0 2p

@@ -217,6 +217,16 @@ def simple_table(header, body):
     return out
 
 
+def splice(path, begin, end, lines):
+    """Replace the text from the begin line to the end line, both included."""
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        fail(f"{path} must hold one '{begin}' and one '{end}' line")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + "\n".join(lines) + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", default="build/signoff/biquad")
@@ -237,13 +247,7 @@ def main(argv=None):
     lines += model_lines(model)
     lines += ["", END]
 
-    path = ROOT / args.datasheet
-    text = path.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        fail(f"{path} must hold one '{BEGIN}' and one '{END}' line")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    path.write_text(head + "\n".join(lines) + tail)
+    splice(ROOT / args.datasheet, BEGIN, END, lines)
     return 0
 
 

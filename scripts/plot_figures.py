@@ -16,6 +16,7 @@ import matplotlib.ticker as ticker  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.waveform import MeasureError, load_columns  # noqa: E402
+from scripts.datasheet_tables import simple_table, splice  # noqa: E402
 
 MODES       = (("full", "full mode"), ("lp", "low-power mode"))
 COLOURS     = {"full": "tab:blue", "lp": "tab:orange"}
@@ -30,9 +31,9 @@ class FigureError(Exception):
     pass
 
 
-def run_figure(folder, name):
-    """A figure that the deck printed as 'name = number' in its run.log."""
-    path = pathlib.Path(folder) / "run.log"
+def run_figure(folder, name, log="run.log"):
+    """A figure that the deck or its post script printed as 'name = number'."""
+    path = pathlib.Path(folder) / log
     if not path.is_file():
         raise FigureError(f"{path}: no such file")
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)")
@@ -49,6 +50,16 @@ def sample_folders(folder, corner):
     if not folders:
         raise FigureError(f"{folder}: no {corner} sample runs")
     return folders
+
+
+def code_folders(folder, corner):
+    """Run folders of one corner by trim code, from signoff sim --at code=..."""
+    found = {}
+    for path in pathlib.Path(folder).glob(f"{corner}_code_*"):
+        found[round(float(path.name.rsplit("_", 1)[1]))] = path
+    if not found:
+        raise FigureError(f"{folder}: no {corner} runs at a trim code")
+    return dict(sorted(found.items()))
 
 
 def finish(figure, axes, title, out):
@@ -121,6 +132,52 @@ def plot_psrr(args):
     finish(figure, axes, title, args.out)
 
 
+# ---- cutoff against trim code --------------------------------------------------------
+NOMINAL_KHZ = {"full": 400, "lp": 100}
+
+
+def plot_trim(args):
+    figure, axes = plt.subplots(figsize=SIZE)
+    rows = []
+    for corner in args.corners:
+        folders = code_folders(args.run, corner)
+        for mode, label in MODES:
+            cutoffs = [run_figure(path, f"fc_{mode}_khz", "post.log") for path in folders.values()]
+            ratio = [cutoff / NOMINAL_KHZ[mode] for cutoff in cutoffs]
+            axes.plot(list(folders), ratio, color=COLOURS[mode], linestyle=LINES.get(corner, "-."),
+                      marker=".", markersize=3, label=f"{label}, {corner}")
+            if corner == args.table_corner:
+                rows.append((mode, dict(zip(folders, cutoffs))))
+    axes.axhspan(0.98, 1.02, color="grey", alpha=0.2, linewidth=0)
+    axes.axhline(1, color="grey", linewidth=0.8)
+    axes.set_xlim(-16, 15)
+    axes.set_xlabel("Trim code k")
+    axes.set_ylabel("Cutoff over nominal (400 kHz, 100 kHz)")
+    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    finish(figure, axes, f"Cutoff against trim code, {SOURCE}", args.out)
+
+    if args.table:
+        write_trim_table(rows, args.table)
+
+
+TRIM_BEGIN = ".. begin generated trim table"
+TRIM_END   = ".. end generated trim table"
+
+
+def write_trim_table(rows, out):
+    """The cutoff at every code, spliced into the datasheet between its markers."""
+    by_mode = dict(rows)
+    if set(by_mode) != {"full", "lp"}:
+        raise FigureError("the table needs both modes at its corner")
+    body = [(code, f"{full:.2f}", f"{by_mode['lp'][code]:.2f}", f"{full / by_mode['lp'][code]:.3f}")
+            for code, full in by_mode["full"].items()]
+    lines = [TRIM_BEGIN, ""]
+    lines += simple_table(("Code", "Full mode (kHz)", "Low-power mode (kHz)", "Ratio"), body)
+    lines += ["", TRIM_END]
+    splice(pathlib.Path(out), TRIM_BEGIN, TRIM_END, lines)
+    print(f"wrote the trim table into {out}")
+
+
 # ---- wake from enable -------------------------------------------------------------
 def plot_wake(args):
     figure, (output, bias) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -160,6 +217,13 @@ def main(argv=None):
 
     kinds.choices["wake"].add_argument("--until", type=float, default=30,
                                        help="end of the time axis (us)")
+
+    trim = kinds.add_parser("trim", help="ac testbench runs at every trim code")
+    trim.add_argument("run", help="folder of the ac runs by corner and code")
+    trim.add_argument("--corners", nargs="+", default=["tt", "slow", "fast"])
+    trim.add_argument("--table", help="document whose trim table markers take the cutoff at every code")
+    trim.add_argument("--table-corner", default="tt")
+    trim.set_defaults(plot=plot_trim)
 
     for parser_kind in kinds.choices.values():
         parser_kind.add_argument("--out", required=True, help="PNG to write")

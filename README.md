@@ -24,17 +24,17 @@ outputs back into OTA1, which gives the loop inversion without a third
 amplifier.
 
 ```
-    mode ─┐ en ─┐
-          ▼     ▼
-        ┌─────────┐ full full_b en_i en_b   (sky130_fd_sc_hd cells)
-        │  ctrl   ├──────────────┬───────────────────────────┐
-        └────┬────┘              ▼                           ▼
-             ▼            ┌─────────────┐ vbp      ┌─────────────────────────┐
-     ┌──────────────┐     │    bias     ├─────────►│ OTA1, OTA2 (PMOS loads) │
-     │  gatedrive   │     │ β-mult + SU ├──► vcm   └─────────────────────────┘
-     │ quiet rail   │     └─────────────┘
-     └──────┬───────┘ gate_n gate_p quiet, to every bank
-     inp ─[R1]─┐         ┌─[RQ ∥ C1]─┐              ┌─[C2]─┐
+    mode ─┐ en ─┐ trim[4:0] ─┐
+          ▼     ▼             ▼
+        ┌──────────────────────┐ full full_b en_i en_b t[4:0]  (sky130_fd_sc_hd cells)
+        │         ctrl         ├──────────────┬──────────────────────────────┐
+        └──────────┬───────────┘              ▼                              ▼
+                   ▼                   ┌─────────────┐ vbp      ┌─────────────────────────┐
+     ┌───────────────────────────┐     │    bias     ├─────────►│ OTA1, OTA2 (PMOS loads) │
+     │ gatedrive: quiet rail and │     │ β-mult + SU ├──► vcm   └─────────────────────────┘
+     │ every switch gate line    │     └─────────────┘
+     └─────────────┬─────────────┘ bank lines to every bank, trim lines to every array
+     inp ─[R1]─┐         ┌─[RQ ∥ C1(t)]─┐           ┌─[C2(t)]─┐
      inm ─[R1]─┴─► x1 ─► OTA1 ─► y1 ─[R2]─► x2 ─► OTA2 ─► y2 ─┬─► outp, outm
                    ▲                                          │
                    └──────────── [R3] crossed ◄───────────────┘
@@ -47,9 +47,10 @@ Each block is one file, listed in the following table.
 | ota       | ip/ota.spice       | NMOS-inverter OTA with cross-coupled CM feedforward, resistive CM detector on cmo and cmi, mode-switched Miller Rc and Cc |
 | bias      | ip/bias.spice      | β-multiplier with start-up, four switched legs, vbp servo for the long loads, vcm replica, power-down clamps |
 | rbank     | ip/rbank.spice     | four res_high_po units, each ended by a transmission gate at the virtual ground, with its gates and deep n-well on the gatedrive lines |
-| gatedrive | ip/gatedrive.spice | quiet rail (vdd through 594 kΩ into 50 pF) and the two bank gate-line inverters on it, so that no switch gate or well carries supply ripple |
-| ctrl      | rtl/ctrl.sv        | mode and enable decode, synthesised to sky130_fd_sc_hd cells by `make ctrl` |
-| biquad    | ip/biquad.spice    | top level: two OTAs, bias, gatedrive, eight banks, four capacitor arrays, ctrl |
+| carray    | ip/carray.spice    | 64 equal MIM units, 33 fixed and 31 trim units in binary groups, each trim unit switched at the OTA output by its own transmission gate, off groups held at vcm for DC only |
+| gatedrive | ip/gatedrive.spice | quiet rail (vdd through 594 kΩ into 50 pF) and the inverters on it that drive every bank and trim gate line, so that no switch gate or well carries supply ripple |
+| ctrl      | rtl/ctrl.sv        | mode, enable and trim decode, synthesised to sky130_fd_sc_hd cells by `make ctrl` |
+| biquad    | ip/biquad.spice    | top level: two OTAs, bias, gatedrive, eight banks, four capacitor arrays, ctrl. Its core subcircuit brings each OTA output and CM link out as a port pair, which the top level joins and the stab testbench opens for its probes |
 
 ## 2 Pins
 
@@ -62,6 +63,7 @@ The pins of the top level are listed in the following table.
 | vcm       | output    | 0.42 V to 0.52 V | common-mode level for the driving stage (bias testbench over corners and modes) |
 | en        | input     | 0 V or vdd   | high wakes the filter, low powers it down |
 | mode      | input     | 0 V or vdd   | high selects full mode (400 kHz), low selects low-power mode (100 kHz) |
+| trim[4:0] | input     | 0 V or vdd   | static cutoff trim, a two's-complement code k from −16 to +15, higher k for a higher cutoff; low pins (k = 0) give the untrimmed filter (section 3.2) |
 | vdd       | supply    | 1.14 V to 1.32 V | supply, 0 °C to 70 °C |
 | vss       | supply    | 0 V          | ground |
 
