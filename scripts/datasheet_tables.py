@@ -35,7 +35,7 @@ def fail(message):
 def rows_of_config():
     """Every spec row in order, with its limit text and unit."""
     rows = []
-    for path in ("signoff/biquad.limits.toml", "signoff/biquad.toml"):
+    for path in ("signoff/biquad.limits.toml", "signoff/biquad.toml", "signoff/biquad.shared.toml"):
         data = tomllib.loads((ROOT / path).read_text())
         for spec in data.get("spec", []):
             bounds = []
