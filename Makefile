@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results datasheet unit test signoff signoff-ota gmid clean
+.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-crossings gmid clean
 
 all: ctrl
 
@@ -65,12 +65,16 @@ corners: ctrl layout
 	    signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; \
 	done
 
-# ---- crossings of the corners, outside CI ------------------------------------------
-# CROSSINGS_FLAGS narrows a trial run, for example --bench ac --crossing ss_hot_high
-CROSSINGS_FLAGS ?=
-
-crossings: ctrl layout
-	$(PYTHON) scripts/crossings.py $(CROSSINGS_FLAGS)
+# ---- long benches at the crossings, outside CI ----------------------------------------
+# thd, stab, the wakes and the PSRR and mismatch samples at the crossings, then
+# doc/crossings.rst from this run and the one of make signoff-crossings. A missed
+# row here is recorded in the document, so only a run that gave no verdict fails.
+crossings: signoff-crossings
+	mkdir -p build
+	signoff run scripts/crossings_long.toml -j 2 2>&1 | tee build/signoff_crossings_long.log
+	@tail -n 1 build/signoff_crossings_long.log | grep -Eq '^SIGNOFF (PASS|OPEN|FAIL)( |$$)' || \
+	    { echo "the long crossings run gave no verdict" >&2; exit 1; }
+	$(PYTHON) scripts/crossings.py
 
 # ---- datasheet curves, outside CI ---------------------------------------------------
 # Each bench runs into its own folder, so these runs leave those of make sim alone.
@@ -115,6 +119,13 @@ signoff: ctrl layout
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
 	    { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
 
+# The untrimmed misses at the crossings stand in signoff/pending
+signoff-crossings: ctrl layout
+	mkdir -p build
+	signoff run signoff/crossings.toml 2>&1 | tee build/signoff_crossings.log
+	@tail -n 1 build/signoff_crossings.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || \
+	    { echo "crossings sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
+
 # The drawn OTA core has no open items, so only PASS is accepted
 signoff-ota: layout
 	mkdir -p build
@@ -122,7 +133,7 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-test: unit signoff signoff-ota
+test: unit signoff signoff-ota signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.
