@@ -173,11 +173,22 @@ def values_text(values):
     return f"{low:.4g}" if len(values) == 1 else f"{low:.4g} to {high:.4g}"
 
 
-def verdict_text(spec, item):
-    words = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+def verdict_text(run, spec):
+    """signoff's verdict on a row: an item of the spec check, or for a stretch
+    row, which gates nothing, a note of it."""
+    name = spec["name"]
+    if spec.get("stretch"):
+        for note in run["notes"]:
+            match = re.match(rf"stretch row {re.escape(name)}, (\w+)", note)
+            if match:
+                return f"{match.group(1)} (stretch)"
+        raise ReportError(f"{run['folder']}: the report has no note of stretch row {name}")
+    item = run["items"].get(name)
+    if item is None:
+        raise ReportError(f"{run['folder']}: the report has no item for row {name}")
     if item.get("pending"):
-        words = "open"
-    return f"{words} (stretch)" if spec.get("stretch") else words
+        return "open"
+    return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
 
 
 def rows_table(run, specs, corners, skip=()):
@@ -186,13 +197,10 @@ def rows_table(run, specs, corners, skip=()):
     for spec in specs:
         if spec["name"] in skip:
             continue
-        item = run["items"].get(spec["name"])
-        if item is None:
-            raise ReportError(f"{run['folder']}: the report has no item for row {spec['name']}")
         values = run["values"].get(spec["name"], {})
         body.append([spec["name"], limit_text(spec), spec.get("unit", "")] +
                     [values_text(values.get(corner["name"])) for corner in corners] +
-                    [verdict_text(spec, item)])
+                    [verdict_text(run, spec)])
     return rst_table(header, body)
 
 

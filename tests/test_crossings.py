@@ -46,6 +46,12 @@ name = "trim_code"
 figure = "trim.code"
 min = -15
 max = 14
+[[spec]]
+name = "trim_fine"
+figure = "trim.fc_full_err_pct"
+min = -1
+max = 1
+stretch = true
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -53,6 +59,8 @@ fc_full,hot,293.13,kHz,schematic
 fc_full,cold,512.99,kHz,schematic
 trim_code,hot,13,,schematic
 trim_code,cold,-11,,schematic
+trim_fine,hot,-1.107,%,schematic
+trim_fine,cold,-0.121,%,schematic
 """
 
 TRIM = {"hot": {"code": 13, "fc_full_khz": 395.57, "fc_full_err_pct": -1.107,
@@ -69,7 +77,8 @@ def report(**changes):
              {"name": "trim_code", "status": "pass", "text": "13 (at least -15, at most 14) at hot"}]
     data = {"name": "case", "verdict": "OPEN", "not_run": [], "inputs": {},
             "checks": {"spec": {"status": "open", "seconds": 90.0, "items": items,
-                                "notes": ["bias: simulated from the SPICE netlist, with no layout extracted"]}}}
+                                "notes": ["bias: simulated from the SPICE netlist, with no layout extracted",
+                                          "stretch row trim_fine, missed on the schematic: -1.107 %"]}}}
     data.update(changes)
     return data
 
@@ -105,6 +114,8 @@ def test_figures_land_under_their_crossing(case):
     text = write(case)
     assert table_row(text, "fc_full") == ["fc_full", "300", "to", "500", "kHz", "293.1", "513", "open"]
     assert table_row(text, "trim_code") == ["trim_code", "-15", "to", "14", "13", "-11", "met"]
+    assert table_row(text, "trim_fine") == ["trim_fine", "-1", "to", "1", "-1.107", "-0.121",
+                                            "missed", "(stretch)"]
     assert table_row(text, "hot", "3 Trim")[:4] == ["hot", "+13", "395.6", "-1.107"]
     assert table_row(text, "cold", "3 Trim")[:4] == ["cold", "-11", "399.5", "-0.121"]
     words = " ".join(text.split())
@@ -138,6 +149,14 @@ def test_row_without_item_fails(case):
     data["checks"]["spec"]["items"].pop()
     (case / "run" / "report.json").write_text(json.dumps(data))
     with pytest.raises(crossings.ReportError, match="no item for row trim_code"):
+        write(case)
+
+
+def test_stretch_row_without_note_fails(case):
+    data = report()
+    data["checks"]["spec"]["notes"].pop()
+    (case / "run" / "report.json").write_text(json.dumps(data))
+    with pytest.raises(crossings.ReportError, match="no note of stretch row trim_fine"):
         write(case)
 
 
