@@ -16,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.cutoff import cutoff, passband_gain  # noqa: E402
 from measure.qfit import fit as fit_q  # noqa: E402
 from measure.trim import HIGHEST, LOWEST, code_from_levels, error_pct, printed, search  # noqa: E402
-from measure.waveform import MeasureError, load_columns  # noqa: E402
+from measure.waveform import MeasureError, load_columns, report  # noqa: E402
 from model.blocks import ROOT, BlockError, Simulator  # noqa: E402
 
 PASSBAND = 1e3
@@ -174,15 +174,14 @@ def measure(simulator, vdd):
 
 
 def main():
-    try:
-        simulator = Simulator.from_environment()
-        figures = measure(simulator, float(os.environ["SIGNOFF_VDD"]))
-    except (BlockError, MeasureError, KeyError, ValueError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    for name, text in figures:
-        print(f"{name} = {text}")
-    return 0
+    def figures():
+        try:
+            simulator = Simulator.from_environment()
+            return measure(simulator, float(os.environ["SIGNOFF_VDD"]))
+        except (BlockError, KeyError, ValueError, OSError) as error:
+            raise MeasureError(f"{type(error).__name__}: {error}") from None
+
+    return report("trim", figures)
 
 
 if __name__ == "__main__":

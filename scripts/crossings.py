@@ -42,19 +42,18 @@ class ReportError(Exception):
 
 # ---- configuration ---------------------------------------------------------------
 def load_config(path, root=ROOT):
-    """Corners, rows and cells of a configuration and the files it includes."""
+    """Corners, rows and cells of a configuration, its own ahead of those of
+    the files it includes."""
     try:
         data = tomllib.loads((root / path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ReportError(f"{path}: {error}") from None
-    merged = {"corner": [], "spec": [], "cells": []}
+    merged = {"corner": data.get("corner", []), "spec": data.get("spec", []),
+              "cells": data.get("library", {}).get("cells", [])}
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
         for key, values in load_config(name, root).items():
-            merged[key] += values
-    merged["corner"] += data.get("corner", [])
-    merged["spec"] += data.get("spec", [])
-    merged["cells"] += data.get("library", {}).get("cells", [])
+            merged[key] = merged[key] + values
     return merged
 
 
@@ -242,7 +241,7 @@ def document(ci_run, ci_config, long_run, long_config, commit, root=ROOT):
         "ac, noise and trim testbenches. signoff judges every row. This document copies "
         "its figures and verdicts and judges nothing.")
     lines += paragraph(
-        f"Every figure below was simulated at commit {commit}, with "
+        f"Every figure below comes from runs on the sources of commit {commit}, with "
         f"{netlist_text(ci_run, ci_config['cells'])}.")
 
     lines += heading("1 Crossings", "-")
