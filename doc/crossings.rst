@@ -1,13 +1,18 @@
-.. Written by scripts/crossings.py (make crossings). Do not edit.
+.. Written by scripts/crossings.py from the signoff runs. Do not edit.
 
 Corner Crossings
 ================
 
 The filter is signed off at tt, slow and fast. The specification's ranges also
 allow crossings of these corners, where the passives, the transistors, the
-supply and the temperature sit at opposite ends. The crossings are run outside
-CI, and every figure below is from the extracted layout of ota (capacitance
-only), with bias, rbank, gatedrive, ctrl simulated from their schematics.
+supply and the temperature sit at opposite ends. Five crossings are the
+corners of a configuration of their own, signoff/crossings.toml, which CI runs
+whole with the ac, noise and trim testbenches. signoff judges every row. This
+document copies its figures and verdicts and judges nothing.
+
+Every figure below comes from runs on the sources of commit 73e9444, with ota
+simulated from its extracted layout (capacitance only) and ctrl, bias,
+gatedrive, rbank, carray from their schematics.
 
 1 Crossings
 -----------
@@ -24,106 +29,105 @@ ff_hot_high_1v14  ff       1.14     70         high
 ss_cold_low_1v14  ss       1.14     0          low
 ================  =======  =======  =========  ===========
 
-2 Results
----------
+2 Rows Judged in CI
+-------------------
 
-The following table gives the worst figure of every row at each crossing. A
-cross marks a figure outside the row's limit. Rows with samples give the worst
-of their fixed-seed mismatch samples. Rows marked with corners are bounded at
-those corners only, and rows marked (stretch) gate nothing, so their crosses
-are for information. The run of each bench is listed in section 4.
+The following table gives every row of the configuration at each crossing and
+signoff's verdict on the row over all five. The rows without trim have the
+pins low (code 0), and the trim rows are read at the code that the trim search
+finds. An open row stands in the pending list, which section 4 quotes.
+``signoff run signoff/crossings.toml`` ended SIGNOFF OPEN, and its spec check
+took 1.3 minutes.
 
-==============================  ==========  ================  ===========  ===========  ================  ================  ================
-Row                             Bench       Limit             ss_hot_high  ff_cold_low  ff_cold_low_1v14  ff_hot_high_1v14  ss_cold_low_1v14
-==============================  ==========  ================  ===========  ===========  ================  ================  ================
-gain_full                       ac          -0.4 to 0.4 dB    -0.0647      -0.0686      -0.0725           -0.0649           -0.0727
-gain_lp                         ac          -0.4 to 0.4 dB    -0.0477      -0.0441      -0.0481           -0.0484           -0.0479
-fc_full                         ac          300 to 500 kHz    296.2 ✗      507.8 ✗      508.5 ✗           287.1 ✗           522.5 ✗
-fc_lp                           ac          75 to 125 kHz     74.07 ✗      126.6 ✗      126.7 ✗           72.18 ✗           129.7 ✗
-thd_full                        thd         ≤ -46 dB          -84.18       -88.35       -85.91            -82.86            -86.21
-pm_dm_full                      stab        ≥ 45 deg          62.52        59.01        62.05             64.05             54.22
-pm_dm_lp                        stab        ≥ 45 deg          58.63        51.45        58.28             55.31             61.92
-pm_cm_full                      stab        ≥ 45 deg          114.3        109.7        109.2             113.6             111.1
-pm_cm_lp                        stab        ≥ 45 deg          111.9        107.2        106.9             112.1             106.8
-noise_full                      noise       ≤ 80 uVrms        79.12        56.33        56.89             80.5 ✗            56.29
-psrr_full                       psrr        ≥ 40 dB           65.06        62.47        61.83             65.14             61.55
-psrr_lp                         psrr        ≥ 40 dB           58.56        60.66        60.56             58.59             59.95
-psrr_full_stretch (stretch)     psrr        ≥ 55 dB           65.06        62.47        61.83             65.14             61.55
-psrr_lp_stretch (stretch)       psrr        ≥ 55 dB           58.56        60.66        60.56             58.59             59.95
-idd_full (tt)                   idd         ≤ 1100 uA         1002         1299 ✗       1172 ✗            1027              1140 ✗
-idd_lp (tt)                     idd         ≤ 320 uA          279.5        359.4 ✗      325.6 ✗           286.9             316.3
-wake                            startup     ≤ 50 us           18.25        11.32        11.72             18.51             11.04
-bias_start                      bias        ≤ 50 us           0            0            0                 0                 0
-q_full                          ac          0.6717 to 0.7424  0.7055       0.7052       0.7083            0.7039            0.7118
-q_lp                            ac          0.6717 to 0.7424  0.7067       0.7057       0.7079            0.7093            0.7045
-psrr_full_corners (slow, fast)  psrr        ≥ 40 dB           65.06        62.47        61.83             65.14             61.55
-psrr_lp_corners (slow, fast)    psrr        ≥ 40 dB           58.56        60.66        60.56             58.59             59.95
-mode_settle                     modechange  ≤ 50 us           0.4445       0.35         0.3698            0.3208            0.4154
-mismatch_gain                   mismatch    -0.4 to 0.4 dB    -0.06973     -0.06364     -0.06799          -0.07181          -0.06833
-mismatch_polarity               mismatch    ≤ 0               0            0            0                 0                 0
-==============================  ==========  ================  ===========  ===========  ================  ================  ================
+=================  ================  =====  ===========  ===========  ================  ================  ================  ================
+Row                Limit             Unit   ss_hot_high  ff_cold_low  ff_cold_low_1v14  ff_hot_high_1v14  ss_cold_low_1v14  Verdict
+=================  ================  =====  ===========  ===========  ================  ================  ================  ================
+gain_full          -0.4 to 0.4       dB     -0.0647      -0.0686      -0.0725           -0.0649           -0.0727           met
+gain_lp            -0.4 to 0.4       dB     -0.0477      -0.0441      -0.0481           -0.0484           -0.0479           met
+fc_full            300 to 500        kHz    293.1        513          513.7             284.5             524.2             open
+fc_lp              75 to 125         kHz    73.38        127.8        127.9             71.53             131               open
+noise_full         ≤ 80              uVrms  79.52        56.41        56.92             80.97             56.33             open
+q_full             0.6717 to 0.7424         0.705        0.706        0.7089            0.7037            0.709             met
+q_lp               0.6717 to 0.7424         0.7069       0.7063       0.7085            0.7095            0.7048            met
+trim_fc_full       -2 to 2           %      -1.122       0.08         0.128             -1.107            0.457             met
+trim_fc_lp         -3 to 3           %      -2.58        0.87         0.898             -2.225            1.747             met
+trim_code          -15 to 14                12           -13          -13               13                -14               met
+trim_noise         ≤ 80              uVrms  75.44        57.79        58.35             76.43             57.77             met
+trim_fc_full_fine  -1 to 1           %      -1.122       0.08         0.128             -1.107            0.457             missed (stretch)
+=================  ================  =====  ===========  ===========  ================  ================  ================  ================
 
-The following figures have no limit. A bench with mismatch samples gives the
-range over them. The differential output offset is untrimmed.
-
-========================  ================  ================  ================  ================  ================
-Figure                    ss_hot_high       ff_cold_low       ff_cold_low_1v14  ff_hot_high_1v14  ss_cold_low_1v14
-========================  ================  ================  ================  ================  ================
-ota.ota_a0_full_db        52.65             53.45             52.94             52.32             53.24
-ota.ota_a0_lp_db          52.58             52.99             52.57             52.28             52.8
-ota.ota_gbw_full_mhz      16.11             23.47             22.88             16.32             22.62
-ota.ota_gbw_lp_mhz        4.986             7.235             7.041             5.056             6.949
-noise.in_lp_uvrms         436.2             171.8             174.9             456.6             170.3
-mismatch.offset_worst_mv  0.04205 to 8.978  0.08174 to 8.792  0.07825 to 8.795  0.04527 to 8.996  0.08087 to 8.793
-mismatch.ota_gain_min_db  51.72 to 54.5     53.48 to 56.47    52.57 to 55.59    51.54 to 54.14    52.68 to 55.94
-mismatch.a1_max_db        34.25 to 37.45    34.06 to 37.64    33.76 to 37.34    33.9 to 36.94     34.08 to 37.8
-========================  ================  ================  ================  ================  ================
-
-3 Rows Missed
+3 Trim Search
 -------------
 
-The following binding rows miss their limit at a crossing.
+The trim testbench searches for the code as a production tester does, then
+runs the ac sweep in both modes and the full-mode noise at that code. The
+following table gives what it printed at each crossing, with the full-mode
+cutoff errors of the two neighbouring codes against 400 kHz.
 
-- fc_full at ss_hot_high: 296.2 kHz, limit 300 to 500 kHz
-- fc_full at ff_cold_low: 507.8 kHz, limit 300 to 500 kHz
-- fc_full at ff_cold_low_1v14: 508.5 kHz, limit 300 to 500 kHz
-- fc_full at ff_hot_high_1v14: 287.1 kHz, limit 300 to 500 kHz
-- fc_full at ss_cold_low_1v14: 522.5 kHz, limit 300 to 500 kHz
-- fc_lp at ss_hot_high: 74.07 kHz, limit 75 to 125 kHz
-- fc_lp at ff_cold_low: 126.6 kHz, limit 75 to 125 kHz
-- fc_lp at ff_cold_low_1v14: 126.7 kHz, limit 75 to 125 kHz
-- fc_lp at ff_hot_high_1v14: 72.18 kHz, limit 75 to 125 kHz
-- fc_lp at ss_cold_low_1v14: 129.7 kHz, limit 75 to 125 kHz
-- noise_full at ff_hot_high_1v14: 80.5 uVrms, limit ≤ 80 uVrms
+================  ====  ==========  =========  ============  ============  ===============  =========  =============
+Crossing          Code  Full (kHz)  Error (%)  Code - 1 (%)  Code + 1 (%)  Low power (kHz)  Error (%)  Noise (µVrms)
+================  ====  ==========  =========  ============  ============  ===============  =========  =============
+ss_hot_high       +12   395.5       -1.122     -3.96         1.801         97.42            -2.58      75.44
+ff_cold_low       -13   400.3       0.08       -1.615        1.74          100.9            0.87       57.79
+ff_cold_low_1v14  -13   400.5       0.128      -1.562        1.804         100.9            0.898      58.35
+ff_hot_high_1v14  +13   395.6       -1.107     -4.045        1.911         97.78            -2.225     76.43
+ss_cold_low_1v14  -14   401.8       0.457      -1.17         2.118         101.7            1.747      57.77
+================  ====  ==========  =========  ============  ============  ===============  =========  =============
 
-The untrimmed cutoff is not expected to hold at every crossing. The passive
-corners alone move RC by a ratio of 1.683 at one temperature, against the
-1.667 that the window of 0.75 to 1.25 times nominal allows, and res_high_po
-rises with temperature, so the largest RC is hot with the passives high and
-the smallest is cold with the passives low. Misses of fc_full and fc_lp at
-those crossings are recorded here and are left to a trim.
+4 Open Rows
+-----------
 
-4 Runs
-------
+The following rows are open, with the reasons that the pending list gives for
+them.
 
-The figures were made by ``make crossings`` at commit 53b5d12, in 40.8
-minutes. Each bench ran once at every crossing with the command in the
-following table. The rbank testbench gave no figure above, and its logs stay
-in build/crossings.
+- fc_full: untrimmed, 293.1 kHz at ss_hot_high and 284.5 kHz at
+  ff_hot_high_1v14 against 300 kHz, and 513.0, 513.7 and 524.2 kHz at
+  ff_cold_low, ff_cold_low_1v14 and ss_cold_low_1v14 against 500 kHz. The
+  passives alone move RC by 1.683 at one temperature against the 1.667 that
+  the window allows, and res_high_po rises with temperature, so the largest RC
+  is hot with the passives high and the smallest cold with them low. No
+  untrimmed centre holds all five, and the trimmed cutoff (trim_fc_full) does.
 
-==========  ====================================================================================================================================================================================
-Bench       Command
-==========  ====================================================================================================================================================================================
-bias        ``signoff sim scripts/crossings.toml bias --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/bias``
-ota         ``signoff sim scripts/crossings.toml ota --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/ota``
-rbank       ``signoff sim scripts/crossings.toml rbank --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/rbank``
-ac          ``signoff sim scripts/crossings.toml ac --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/ac``
-stab        ``signoff sim scripts/crossings.toml stab --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/stab``
-noise       ``signoff sim scripts/crossings.toml noise --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/noise``
-thd         ``signoff sim scripts/crossings.toml thd --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/thd``
-idd         ``signoff sim scripts/crossings.toml idd --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/idd``
-startup     ``signoff sim scripts/crossings.toml startup --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/startup``
-modechange  ``signoff sim scripts/crossings.toml modechange --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/modechange``
-psrr        ``signoff sim scripts/crossings.toml psrr --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/psrr --samples 20``
-mismatch    ``signoff sim scripts/crossings.toml mismatch --corner ss_hot_high,ff_cold_low,ff_cold_low_1v14,ff_hot_high_1v14,ss_cold_low_1v14 -j 2 --out build/crossings/mismatch --samples 20``
-==========  ====================================================================================================================================================================================
+- fc_lp: untrimmed, 73.38 kHz at ss_hot_high and 71.53 kHz at ff_hot_high_1v14
+  against 75 kHz, and 127.8, 127.9 and 131.0 kHz at ff_cold_low,
+  ff_cold_low_1v14 and ss_cold_low_1v14 against 125 kHz. The modes change R
+  and never C, so the passive spread of 1.683 against the window's 1.667 moves
+  this cutoff as it moves fc_full, and the trimmed cutoff (trim_fc_lp) holds.
+
+- noise_full: untrimmed, 80.97 uVrms at ff_hot_high_1v14 against 80 (79.52 at
+  ss_hot_high). The untrimmed cutoff falls lowest there (284.5 kHz), so the 1
+  kHz to 400 kHz band takes in the most noise past it, with kT and R at their
+  highest. At the code that the trim search finds there (+13) the same
+  crossing gives 76.43 uVrms (trim_noise).
+
+5 Long Testbenches
+------------------
+
+The testbenches too long for CI run at the same crossings through
+scripts/crossings_long.toml, which includes the configuration of section 2 and
+adds them with the rows that they feed (``make crossings``, outside CI). Rows
+with samples give the least and greatest of their fixed-seed mismatch samples.
+The following table gives the rows that section 2 does not hold, misses
+included. ``signoff run scripts/crossings_long.toml`` ended SIGNOFF FAIL, and
+its spec check took 118.0 minutes.
+
+=================  ===========  ====  ====================  ==================  ====================  ====================  ====================  =======
+Row                Limit        Unit  ss_hot_high           ff_cold_low         ff_cold_low_1v14      ff_hot_high_1v14      ss_cold_low_1v14      Verdict
+=================  ===========  ====  ====================  ==================  ====================  ====================  ====================  =======
+thd_full           ≤ -46        dB    -84.46                -88.21              -85.95                -83.02                -83.08                met
+pm_dm_full         ≥ 45         deg   63.53                 60.2                62.67                 65.27                 56.22                 met
+pm_dm_lp           ≥ 45         deg   59.99                 53.81               59.92                 57.08                 62.98                 met
+pm_cm_full         ≥ 45         deg   113.2                 108.7               108.2                 112.5                 110                   met
+pm_cm_lp           ≥ 45         deg   110.8                 106.1               105.8                 110.9                 105.7                 met
+wake               ≤ 50         us    18.48                 11.22               11.52                 18.3                  10.89                 met
+bias_start         ≤ 50         us    0                     0                   0                     0                     0                     met
+mode_settle        ≤ 50         us    0.4767                0.3719              0.3799                0.368                 0.4215                met
+psrr_full          ≥ 40         dB    67.85 to 89.72        65.19 to 92.06      64.81 to 90.65        67.99 to 89.94        64.58 to 91.05        met
+psrr_lp            ≥ 40         dB    54.23 to 84.17        56.89 to 82.99      56.98 to 84.11        54.2 to 83.13         56.79 to 86.27        met
+mismatch_gain      -0.4 to 0.4  dB    -0.06794 to -0.02427  -0.0611 to -0.0232  -0.06537 to -0.02695  -0.07043 to -0.02489  -0.06531 to -0.02656  met
+mismatch_polarity  ≤ 0                0                     0                   0                     0                     0                     met
+=================  ===========  ====  ====================  ==================  ====================  ====================  ====================  =======
+
+The rows that failed in this run are fc_full, fc_lp and noise_full. The
+pending list names the configuration of section 2 only, so rows that are open
+there fail here.

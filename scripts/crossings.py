@@ -159,6 +159,10 @@ def heading(text, underline):
     return [text, underline * len(text), ""]
 
 
+def words_list(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def limit_text(spec):
     if "min" in spec and "max" in spec:
         return f"{spec['min']:g} to {spec['max']:g}"
@@ -169,7 +173,7 @@ def values_text(values):
     if not values:
         return "-"
     low, high = min(values), max(values)
-    return f"{low:.4g}" if len(values) == 1 else f"{low:.4g} to {high:.4g}"
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
 def verdict_text(run, spec):
@@ -301,6 +305,11 @@ def document(ci_run, ci_config, long_run, long_config, commit, root=ROOT):
             f"included. {run_text(long_run)}")
         lines += rows_table(long_run, long_config["spec"], corners,
                             skip={spec["name"] for spec in ci_config["spec"]})
+        failed = [name for name, item in long_run["items"].items() if item["status"] != "pass"]
+        if failed:
+            lines += paragraph(
+                f"The rows that failed in this run are {words_list(failed)}. The pending list "
+                "names the configuration of section 2 only, so rows that are open there fail here.")
     return "\n".join(lines).rstrip() + "\n"
 
 
