@@ -347,3 +347,74 @@ on the extracted OTA core at the named corner.
      - model, psrr
      - Worst of five at tt: 68.4 against 59.6 dB (low power), 65.4 against
        64.9 dB (full)
+
+6 Review of the trim
+--------------------
+
+The five-bit cutoff trim and the drawn macro were reviewed as a plan before
+any work on them, by hand calculation only. Its four findings, and what the
+built trim showed, are listed below. The figures in the last column come
+from ``signoff run signoff/biquad.toml`` (extracted OTA core, capacitance
+only, the other blocks as schematics) and ``signoff run
+signoff/crossings.toml``, worst over the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - RV7
+     - Off trim groups held at vcm by a strong switch turn vcm into a
+       differential ground, so every off unit loads the OTA output and the
+       Miller second pole falls.
+     - High
+     - Each off group is held at vcm for DC only, by one device per group
+       of at least 5 MΩ at fast. A long NMOS with its gate on the high
+       line could not meet that without loading the virtual ground at
+       400 kHz, so the hold is a pfet_01v8_lvt of 0.42/8 µm whose gate sits
+       on the low line (see the note on the hold in doc/failures/).
+     - carray (row trim_hold, output load of the off groups at 10 MHz),
+       stab at k = −16 and +15 (rows trim_pm_*)
+     - HOLD_FIGURE
+   * - RV8
+     - Switches at the virtual-ground end put their channel and junctions
+       on the node that sets OTA2's noise gain, and couple their gate
+       lines into it.
+     - High
+     - Each trim unit is switched at the OTA-output end by its own
+       transmission gate (nfet_01v8_lvt 10/0.15 µm, body on vss;
+       pfet_01v8_lvt 4/0.35 µm, well on quiet), top plates on the virtual
+       ground, every gate line from a quiet-rail inverter in gatedrive.
+     - carray (rows trim_ron16, trim_vg_load, trim_out_load), noise_full_hot
+       at k = 0, thd at k = −16 and +15 (row trim_thd)
+     - LOAD_FIGURE
+   * - RV9
+     - A search on the absolute gain at 400 kHz errs by +0.8 %, and a
+       successive approximation stops up to one step below.
+     - Medium
+     - The trim testbench reads the 1 kHz gain once, compares the 400 kHz
+       gain relative to it with −3.01 dB over five steps, then keeps the
+       nearer of the code found and the next code up.
+     - trim at tt, slow, fast and the five crossings (rows trim_fc_full,
+       trim_fc_lp, trim_code, trim_noise)
+     - SEARCH_FIGURE
+   * - RV10
+     - The drawn arrays with a dummy ring exceed the 0.2 mm² area budget.
+     - Low
+     - Each pair of arrays is to be ringed by its own fixed units, with the
+       trim switches and the reservoir under the MIM. Measured when the
+       arrays are drawn.
+     - the macro's area from signoff, once drawn
+     - not drawn yet
+
+The untrimmed array is built from the same unit as its trim groups, so
+k = 0 holds 48 units at every capacitor corner. The kit's MIM has an edge
+term that weighs more on the 11.66 µm unit than on the 28.77 µm unit that
+the untrimmed filter used, so at cap high the array reads about 1 % more
+than the old one and at cap low about 1 % less. The untrimmed cutoff
+therefore spreads a little wider over the corners. EDGE_FIGURE
