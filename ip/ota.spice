@@ -112,6 +112,19 @@ xlm_out_8  outm  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00
 xmp_cme    outp  cmi  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=144 l=2 ad=41.76 as=41.76 pd=288.58 ps=288.58  $ six units
 xmm_cme    outm  cmi  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=144 l=2 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
+* CM offset
+* Two long fractional units under n1p and n1m draw about 0.1 uA from cmo in
+* full mode, which holds cmi about 7 mV below the output CM. The outputs, and
+* x1 and x2 with them, then sit that much nearer the trip level, where the
+* first-stage inverters are less starved and the noise is lower. The current
+* follows n1, so it vanishes when the first stage collapses and the sinks
+* alone pull the outputs down, and it is a quarter as large in low-power mode.
+* Do not raise it further: each mV costs about 1 deg of DM margin at fast,
+* because the -1 stage diode then carries less and its pole falls. Long units
+* keep the raise nearly equal at slow and fast.
+xmp_ofs    cmo   n1p  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=18 ad=0.365 as=0.365 pd=3.10 ps=3.10
+xmm_ofs    cmo   n1m  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.26 l=18 ad=0.365 as=0.365 pd=3.10 ps=3.10
+
 * CM detector
 xrp_det    outp cmo  vss  sky130_fd_pr__res_high_po w=0.69 l=254                                           $ 120 kohm, ten times the full-mode load
 xrm_det    outm cmo  vss  sky130_fd_pr__res_high_po w=0.69 l=254
@@ -120,20 +133,22 @@ xcm_det    outm cmo  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Miller compensation
 * Rc must scale with the mode. Recovery from first-stage saturation in
-* low-power mode needs about four times the full-mode value (12.5 kohm
-* against 3.5 kohm here), or a lossy integrator with the OTA falls into a
-* limit cycle. A triode Rc
-* does not serve, because it limits the current into Cc on large swings. The
-* series resistor is therefore split, and an NMOS gate shorts the outer part
-* in full mode. Its body sits on the Cc side, as in the resistor banks,
-* because with the body on vss it stayed off at slow. The outer part sets a
-* compromise in low-power mode. At l = 32 the filter fell into a 1.5 MHz
-* limit cycle after a preset at slow, at l = 36 it recovers in 17 us, and at
-* l = 40 the DM margin at fast drops to 46.6 deg (schematic).
-xrp_c      n1p  rcp  vss  sky130_fd_pr__res_high_po w=1.41 l=11.4                                          $ 3.0 kohm, plus about 0.5 kohm of gate
-xrm_c      n1m  rcm  vss  sky130_fd_pr__res_high_po w=1.41 l=11.4
-xrp_cl     rcp  mp   vss  sky130_fd_pr__res_high_po w=1.41 l=36                                            $ about 9 kohm more in low-power mode
-xrm_cl     rcm  mm   vss  sky130_fd_pr__res_high_po w=1.41 l=36
+* low-power mode needs about four times the full-mode value (11.6 kohm
+* against 2.7 kohm here), or a lossy integrator with the OTA falls into a
+* limit cycle. A triode Rc does not serve, because it limits the current into
+* Cc on large swings. The series resistor is therefore split, and an NMOS gate
+* shorts the outer part in full mode. Its body sits on the Cc side, as in the
+* resistor banks, because with the body on vss it stayed off at slow. The sum
+* of both parts sets a compromise in low-power mode. At 43.4 um the filter
+* fell into a 1.5 MHz limit cycle after a preset at slow, at 47.4 um it
+* recovers in 17 us, and at 51.4 um the DM margin at fast drops to 46.6 deg
+* (schematic). The inner part was cut from 11.4 um to 8 um, and the outer one
+* lengthened to keep the sum, to win back the full-mode margin that the CM
+* offset costs.
+xrp_c      n1p  rcp  vss  sky130_fd_pr__res_high_po w=1.41 l=8                                             $ 2.2 kohm, plus about 0.5 kohm of gate
+xrm_c      n1m  rcm  vss  sky130_fd_pr__res_high_po w=1.41 l=8
+xrp_cl     rcp  mp   vss  sky130_fd_pr__res_high_po w=1.41 l=39.4                                          $ about 9.4 kohm more in low-power mode
+xrm_cl     rcm  mm   vss  sky130_fd_pr__res_high_po w=1.41 l=39.4
 xmp_rs     rcp  mdet mp   mp   sky130_fd_pr__nfet_01v8_lvt w=96  l=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58  $ isolated p-well on mp; L = 0.5 for a lower Vt
 xmm_rs     rcm  mdet mm   mm   sky130_fd_pr__nfet_01v8_lvt w=96  l=0.5  ad=27.84 as=27.84 pd=192.58 ps=192.58
 

@@ -113,11 +113,15 @@ set nhalf  [device sky130::sky130_fd_pr__nfet_01v8_lvt nhalf w 12 l 2 nf 1 guard
 set punit  [device sky130::sky130_fd_pr__pfet_01v8 punit w 25 l 0.5 nf 4 guard 0 botc 0]
 # Rc shorting switch, 96/0.5 in eight fingers
 set nswitch [device sky130::sky130_fd_pr__nfet_01v8_lvt nswitch w 12 l 0.5 nf 8 guard 0 botc 0]
+# CM offset unit, 1.26/18 in one finger
+set nofs   [device sky130::sky130_fd_pr__nfet_01v8_lvt nofs w 1.26 l 18 nf 1 guard 0 botc 0]
 # Poly resistor segments
 set rdet   [device sky130::sky130_fd_pr__res_high_po_0p69 rdet w 0.69 l 31.75 guard 0]
 set rmode  [device sky130::sky130_fd_pr__res_high_po_0p69 rmode w 0.69 l 35.25 guard 0]
-set rcs    [device sky130::sky130_fd_pr__res_high_po_1p41 rcs w 1.41 l 11.4 guard 0]
-set rcl    [device sky130::sky130_fd_pr__res_high_po_1p41 rcl w 1.41 l 36 guard 0]
+set rcs_l  8.0
+set rcl_l  39.4
+set rcs    [device sky130::sky130_fd_pr__res_high_po_1p41 rcs w 1.41 l $rcs_l guard 0]
+set rcl    [device sky130::sky130_fd_pr__res_high_po_1p41 rcl w 1.41 l $rcl_l guard 0]
 # MIM units
 set cmill  [device sky130::sky130_fd_pr__cap_mim_m3_1 cmill w 29 l 29]
 set cdet   [device sky130::sky130_fd_pr__cap_mim_m3_1 cdet w 30 l 30]
@@ -515,10 +519,10 @@ end_to $xb $mode_bot [expr {$mode_bot - 2.4}] vss
 
 set k 0
 foreach {cell l x top bottom} [list \
-        $rcs 11.4 28.5 n1p rcp \
-        $rcl 36.0 31.0 rcp mp \
-        $rcs 11.4 33.5 n1m rcm \
-        $rcl 36.0 36.0 rcm mm] {
+        $rcs $rcs_l 28.5 n1p rcp \
+        $rcl $rcl_l 31.0 rcp mp \
+        $rcs $rcs_l 33.5 n1m rcm \
+        $rcl $rcl_l 36.0 rcm mm] {
     set half [expr {$l/2.0 + 1.0}]
     set y [expr {$row_top - $half}]
     place $cell $x $y
@@ -576,9 +580,33 @@ proc switch_well {xc yc source drain level} {
     strap2 L vdd $xc $yv
 }
 
-set switch_y [expr {$row_top - 2*$mode_half - 4.0 - 9.3}]
+# The wells sit below the longest resistor of the row above them
+set row_bot  [expr {$row_top - max(2*$mode_half, $rcl_l + 2.0)}]
+set switch_y [expr {$row_bot - 4.0 - 9.3}]
 switch_well 9.0  $switch_y mp rcp 0.0
 switch_well 28.0 $switch_y mm rcm 1.0
+
+# ============================================================================
+# CM offset units
+# ============================================================================
+
+# Both units lie below the switch wells in their own substrate ring, the p
+# unit under the m unit. Each has its source strip on the left, joined to the
+# ring, its drain strip on the right on cmo, and its gate bar on top.
+set ofs_x  17.0
+set ofs_y0 6.0
+set ofs_y1 9.5
+ring 5.0 [expr {$ofs_y0 - 2.5}] 30.0 [expr {$ofs_y1 + 2.5}] 0.6 psc
+foreach {y gate} [list $ofs_y0 n1p $ofs_y1 n1m] {
+    place $nofs $ofs_x $y
+    hwire m1 [expr {$y - 0.15}] 5.0 [expr {$ofs_x - 9.03}] 0.26
+    via1 [expr {$ofs_x + 9.145}] [expr {$y - 0.2}]
+    strap2 L cmo [expr {$ofs_x + 9.145}] [expr {$y - 0.2}]
+    via1 $ofs_x [expr {$y + 0.75}]
+    strap2 L $gate $ofs_x [expr {$y + 0.75}] 0.3
+}
+via1 29.7 [expr {$ofs_y0 + 2.0}]
+strap2 L vss 29.7 [expr {$ofs_y0 + 2.0}]
 
 # ============================================================================
 # Trunks, links and ports
