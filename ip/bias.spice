@@ -9,7 +9,7 @@
 * follows 1/R of xrref.
 xmn1   ngate  ngate  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58  $ one unit at I_u
 xmn2   pgate  ngate  rref   vss  sky130_fd_pr__nfet_01v8_lvt w=192 l=2  ad=55.68 as=55.68 pd=384.58 ps=384.58 $ K = 8 units, larger dVGS than K = 4
-xrref  rref   vss    vss         sky130_fd_pr__res_high_po   w=0.69 l=20                                    $ sets I_u near 8 uA at tt
+xrref  rref   vss    vss         sky130_fd_pr__res_high_po   w=0.69 l=20.4                                  $ sets I_u near 8 uA at tt; 20.4 rather than 20 for 3 % of margin on idd_full
 xmp1   ngate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ lvt, 0.5 uA/sq, fits 1.14 V at slow
 xmp2   pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ long L for mirror VDS mismatch
 
@@ -72,13 +72,17 @@ xcc9   vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc10  vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- vcm replica ----------------------------------------------------------------
-* Two unit inverters in parallel, about 3 kohm in full mode. The only DC load
-* is the next stage's R1 banks, which carry the 20 mV or so between the output
-* CM and vcm, so vcm moves by a few mV. Four units cost 18 uA more for nothing.
+* Four unit inverters in parallel bring the output impedance down to about
+* 1 kohm for the 15 kohm load. Two would save 18 uA, but the mismatch
+* testbench's wake then ran too slowly in ngspice to finish.
 xmcp1  vcm    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58 $ load unit
 xmcn1  vcm    vcm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58  $ NMOS unit, gate to drain
 xmcp2  vcm    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
 xmcn2  vcm    vcm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58
+xmcp3  vcm    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
+xmcn3  vcm    vcm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58
+xmcp4  vcm    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
+xmcn4  vcm    vcm    vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
 * ---- power-down ---------------------------------------------------------------
 xmpng  ngate  en_b   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static node
