@@ -46,3 +46,7 @@ output loads, six output NMOS and six CM sinks per side, five Miller units of
 79.5 µVrms at slow and 71.7 µVrms at tt, preset recovery 14.2 µs at slow, and
 the DM margins 60.6° and 57.8° at fast. The margin to 80 µV is thin, and the
 extracted OTA is judged by the same row.
+
+A CM offset on the detector later raised the full-mode output CM by about
+7 mV (see the note on the output CM), and noise_full_hot now reads 69.1, 76.6
+and 62.4 µVrms at tt, slow and fast (noise, extracted OTA).
