@@ -69,10 +69,11 @@ corners: ctrl layout
 # thd, stab, the wakes and the PSRR and mismatch samples at the crossings, then
 # doc/crossings.rst from this run and the one of make signoff-crossings. A missed
 # row here is recorded in the document, so only a run that gave no verdict fails.
-# The long run takes about two hours on two cores.
+# The long run takes about two hours on two cores (CROSSINGS_CORES=2).
+CROSSINGS_CORES ?= 2
 crossings: signoff-crossings
 	mkdir -p build
-	signoff run scripts/crossings_long.toml -j 2 2>&1 | tee build/signoff_crossings_long.log
+	signoff run scripts/crossings_long.toml -j $(CROSSINGS_CORES) 2>&1 | tee build/signoff_crossings_long.log
 	@tail -n 1 build/signoff_crossings_long.log | grep -Eq '^SIGNOFF (PASS|OPEN|FAIL)( |$$)' || \
 	    { echo "the long crossings run gave no verdict" >&2; exit 1; }
 	$(PYTHON) scripts/crossings.py
