@@ -12,10 +12,11 @@
 save all
 
 * ---- operating point, both modes ----------------------------------------------
-* The unit counts below follow ip/ota.spice: eight load units on n1, six on fp
-* and thirteen on each output.
+* The unit counts below follow ip/ota.spice: four main and four feedforward
+* load units on n1, four inverter and four diode units on fp, and nine on
+* each output.
 op
-let legs = 13
+let legs = 9
 let ota_outcm_full_v = 0.5*(v(outp_f)+v(outm_f))
 let ota_leg_full_ua  = legs*@m.xota_f.xlp_out_0.msky130_fd_pr__pfet_01v8[id]*1e6
 let ota_leg_lp_ua    = legs*@m.xota_l.xlp_out_0.msky130_fd_pr__pfet_01v8[id]*1e6
@@ -32,11 +33,11 @@ let ota_top_margin_mv    = ($&vdd - ota_outcm_full_v - 0.2 - vdsat_p)*1e3
 let cu_n1  = @m.xota_f.xlp_main_0.msky130_fd_pr__pfet_01v8[cgg]
 let cu_fp  = @m.xota_f.xlp_inv_0.msky130_fd_pr__pfet_01v8[cgg]
 let cu_out = @m.xota_f.xlp_out_0.msky130_fd_pr__pfet_01v8[cgg]
-let ota_vbp_cgg_full_pf = 2*(8*cu_n1 + 6*cu_fp + legs*cu_out)*1e12
+let ota_vbp_cgg_full_pf = 2*(8*cu_n1 + 8*cu_fp + legs*cu_out)*1e12
 let cu_n1  = @m.xota_l.xlp_main_0.msky130_fd_pr__pfet_01v8[cgg]
 let cu_fp  = @m.xota_l.xlp_inv_0.msky130_fd_pr__pfet_01v8[cgg]
 let cu_out = @m.xota_l.xlp_out_0.msky130_fd_pr__pfet_01v8[cgg]
-let ota_vbp_cgg_lp_pf = 2*(8*cu_n1 + 6*cu_fp + legs*cu_out)*1e12
+let ota_vbp_cgg_lp_pf = 2*(8*cu_n1 + 8*cu_fp + legs*cu_out)*1e12
 
 echo "ota_leg_full_ua = $&ota_leg_full_ua"
 echo "ota_leg_lp_ua = $&ota_leg_lp_ua"
@@ -64,13 +65,13 @@ foreach full 1 0
   let total = inoise_total/band*1e9
   echo "ota_noise_{$tag}_nv = $&total"
   let pl = inoise_total.m.xota_{$side}.xlp_main_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlm_main_0.msky130_fd_pr__pfet_01v8^2
-  let part = sqrt(3*pl)/band*1e9
+  let part = sqrt(4*pl)/band*1e9
   echo "ota_noise_{$tag}_load_main_nv = $&part"
   let pl = inoise_total.m.xota_{$side}.xlp_ff_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlm_ff_0.msky130_fd_pr__pfet_01v8^2
-  let part = sqrt(3*pl)/band*1e9
+  let part = sqrt(4*pl)/band*1e9
   echo "ota_noise_{$tag}_load_ff_nv = $&part"
   let pl = inoise_total.m.xota_{$side}.xlp_inv_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlm_inv_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlp_dio_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlm_dio_0.msky130_fd_pr__pfet_01v8^2
-  let part = sqrt(3*pl)/band*1e9
+  let part = sqrt(4*pl)/band*1e9
   echo "ota_noise_{$tag}_load_minus1_nv = $&part"
   let pl = inoise_total.m.xota_{$side}.xlp_cmd_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlm_cmd_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlp_cmx_0.msky130_fd_pr__pfet_01v8^2 + inoise_total.m.xota_{$side}.xlm_cmx_0.msky130_fd_pr__pfet_01v8^2
   let part = sqrt(pl)/band*1e9

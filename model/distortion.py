@@ -12,6 +12,7 @@ RECORD_PERIODS = 17
 SETTLE_PERIODS = 3
 SUBSTEPS = 4
 MAX_SUBSTEPS = 64
+FAST_POLE_RATIO = 100   # a second pole this far above unity gain adds < 0.6 deg there
 HARMONICS = 9
 
 
@@ -73,11 +74,18 @@ def record(biquad: Biquad, shape1, shape2, amplitude, fundamental):
     its second pole, so its small-signal gain is Ota.gain exactly. The states
     are the two capacitor voltages (output less virtual ground) and the two
     pole states of each OTA. A fixed step keeps the linear part free of
-    harmonics, so only the static shapes make distortion.
+    harmonics, so only the static shapes make distortion. A second pole more
+    than FAST_POLE_RATIO times above the OTA's unity-gain frequency is taken
+    as following at once: it would only set the step, not the shape.
     """
     o1, o2 = biquad.ota1, biquad.ota2
-    w11, w12 = 2 * math.pi * o1.pole1, 2 * math.pi * o1.pole2
-    w21, w22 = 2 * math.pi * o2.pole1, 2 * math.pi * o2.pole2
+
+    def second(ota):
+        w2 = 2 * math.pi * ota.pole2
+        return math.inf if w2 > FAST_POLE_RATIO * 2 * math.pi * ota.gbw else w2
+
+    w11, w12 = 2 * math.pi * o1.pole1, second(o1)
+    w21, w22 = 2 * math.pi * o2.pole1, second(o2)
     a1, a2 = o1.a0, o2.a0
     g1, gq = 1 / (biquad.r1 + biquad.rs), 1 / biquad.rq
     g2, g3 = 1 / biquad.r2, 1 / biquad.r3
