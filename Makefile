@@ -97,12 +97,14 @@ figures: deps ctrl layout
 
 # ---- cutoff against trim code, outside CI --------------------------------------------
 # The ac testbench at every code and corner, 96 runs, then the curve and the
-# datasheet's table of the cutoff at every code at tt.
+# datasheet's table of the cutoff at every code at tt. The end codes take the
+# cutoff out of its window on purpose, so the sim's verdict is not the test;
+# the plot fails unless every run printed both cutoffs.
 TRIM_CODES := -16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,-5,-4,-3,-2,-1,0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 .PHONY: trim-figure
 trim-figure: deps ctrl layout
-	signoff sim $(CONFIG) ac --corner tt,slow,fast --at code=$(TRIM_CODES) -j 4 --out $(FIGURE_RUN)/trim
+	-signoff sim $(CONFIG) ac --corner tt,slow,fast --at code=$(TRIM_CODES) -j 4 --out $(FIGURE_RUN)/trim
 	$(PLOT) trim $(FIGURE_RUN)/trim/spec/ac --table doc/datasheet.rst --out doc/figures/trim_codes.png
 
 # ---- model THD against swing, outside CI -------------------------------------------

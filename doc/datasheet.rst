@@ -11,16 +11,19 @@ of two NMOS-inverter OTAs, which have no differential pair, on res_high_po
 resistors and cap_mim_m3_1 capacitors. The mode pin selects a 400 kHz cutoff
 (full mode) or a 100 kHz cutoff (low-power mode) by switching every resistor
 bank and the OTA current by four at constant capacitance. The enable pin wakes
-the filter from power-down. A self-biased β-multiplier on res_high_po sets the
-OTA current and the common-mode level, so the OTA transconductance tracks the
-filter's resistors.
+the filter from power-down, and five static trim pins set the four capacitor
+arrays, so that a tester can bring the cutoff to within 2 % of 400 kHz and
+3 % of 100 kHz at every corner (section 6). A self-biased β-multiplier on
+res_high_po sets the OTA current and the common-mode level, so the OTA
+transconductance tracks the filter's resistors.
 
 The IP is delivered as SPICE netlists (ip/), the control logic as
 SystemVerilog (rtl/ctrl.sv), the OTA core as a Magic layout script
 (layout/ota.tcl) and a Python model of the filter (model/). The OTA core is
 the only drawn block, and every figure marked extracted comes from its
 capacitance-only extraction in both filter positions, with the other blocks
-as schematics.
+(banks, capacitor arrays, bias, gatedrive and the control cells) as
+schematics with estimated wire loads.
 
 2 Block diagram
 ---------------
@@ -31,17 +34,17 @@ amplifier.
 
 ::
 
-      mode ─┐ en ─┐
-            ▼     ▼
-          ┌─────────┐ full full_b en_i en_b   (sky130_fd_sc_hd cells)
-          │  ctrl   ├──────────────┬───────────────────────────┐
-          └────┬────┘              ▼                           ▼
-               ▼            ┌─────────────┐ vbp      ┌─────────────────────────┐
-       ┌──────────────┐     │    bias     ├─────────►│ OTA1, OTA2 (PMOS loads) │
-       │  gatedrive   │     │ β-mult + SU ├──► vcm   └─────────────────────────┘
-       │ quiet rail   │     └─────────────┘
-       └──────┬───────┘ gate_n gate_p quiet, to every bank
-       inp ─[R1]─┐         ┌─[RQ ∥ C1]─┐              ┌─[C2]─┐
+      mode ─┐ en ─┐ trim[4:0] ─┐
+            ▼     ▼             ▼
+          ┌──────────────────────┐ full full_b en_i en_b t[4:0]  (sky130_fd_sc_hd cells)
+          │         ctrl         ├──────────────┬──────────────────────────────┐
+          └──────────┬───────────┘              ▼                              ▼
+                     ▼                   ┌─────────────┐ vbp      ┌─────────────────────────┐
+       ┌───────────────────────────┐     │    bias     ├─────────►│ OTA1, OTA2 (PMOS loads) │
+       │ gatedrive: quiet rail and │     │ β-mult + SU ├──► vcm   └─────────────────────────┘
+       │ every switch gate line    │     └─────────────┘
+       └─────────────┬─────────────┘ bank lines to every bank, trim lines to every array
+       inp ─[R1]─┐         ┌─[RQ ∥ C1(t)]─┐           ┌─[C2(t)]─┐
        inm ─[R1]─┴─► x1 ─► OTA1 ─► y1 ─[R2]─► x2 ─► OTA2 ─► y2 ─┬─► outp, outm
                      ▲                                          │
                      └──────────── [R3] crossed ◄───────────────┘
@@ -57,8 +60,13 @@ bias       ip/bias.spice       β-multiplier with start-up, four switched legs, 
                                replica, power-down clamps
 rbank      ip/rbank.spice      four res_high_po units, each ended by a transmission gate at the
                                virtual ground
-gatedrive  ip/gatedrive.spice  quiet rail (594 kΩ into 50 pF) and the bank gate-line inverters
-ctrl       rtl/ctrl.sv         mode and enable decode, full = en & mode
+carray     ip/carray.spice     64 equal MIM units: 33 fixed and 31 trim units in binary groups of
+                               1 to 16, each trim unit switched at the OTA output by its own
+                               transmission gate, off groups held at vcm for DC only
+gatedrive  ip/gatedrive.spice  quiet rail (594 kΩ into 50 pF) and the inverters on it that drive
+                               every bank and trim gate line
+ctrl       rtl/ctrl.sv         mode, enable and trim decode: full = en & mode, t = {trim[4],
+                               ~trim[3:0]}
 biquad     ip/biquad.spice     top level: two OTAs, bias, gatedrive, eight banks, four capacitor
                                arrays, ctrl
 =========  ==================  ===================================================================
@@ -76,6 +84,10 @@ outp, outm  analog  output     vcm ± 0.2 V         differential output
 vcm         analog  output     0.42 V to 0.52 V    common-mode level for the driving stage
 en          logic   input      0 V or vdd          high wakes the filter, low powers it down
 mode        logic   input      0 V or vdd          high selects full mode, low low-power mode
+trim[4:0]   logic   input      0 V or vdd          static cutoff trim, two's-complement code k
+                                                   from −16 to +15, higher k for a higher
+                                                   cutoff; low pins (k = 0) give the untrimmed
+                                                   filter (section 6)
 vdd         supply  input      1.14 V to 1.32 V    supply
 vss         supply  input      0 V                 ground
 ==========  ======  =========  ==================  ==========================================
@@ -95,6 +107,7 @@ Process                tt; ss with res and cap high (slow); ff with res and cap 
 Source                 ideal vcm buffer, 100 Ω per side
 Load                   the next section's R1 bank to vcm (30 kΩ or 120 kΩ) and 2 pF per side
 Logic pins             driven through 1 kΩ and 10 fF
+Trim pins              low (k = 0), except in the trim bench and the end-code rows
 Mismatch               20 fixed-seed samples where a row has samples
 Netlists               OTA extracted (capacitance only), other blocks schematic
 =====================  ==============================================================
@@ -107,8 +120,10 @@ extracted OTA core (``signoff run signoff/biquad.toml``, the run of CI),
 on the schematic OTA (``make results``, the same configuration without the
 OTA's layout key) and from the model where the model bench gives that
 figure. A figure followed by a count in parentheses is the worst of that
-many mismatch samples. Rows that run at one corner or one temperature show
-a dash at the others, and noise_full_hot runs at 70 °C at every corner. The
+many mismatch samples, or for the end-code rows (trim_pm_* and trim_thd) of
+the two codes k = −16 and +15. Every other row runs with the trim pins low.
+Rows that run at one corner or one temperature show a dash at the others,
+and noise_full_hot runs at 70 °C at every corner. The
 tables are written by ``make datasheet`` (scripts/datasheet_tables.py) from
 those runs, and the text between the markers is generated.
 
@@ -119,100 +134,124 @@ Table 5.1. Every row at each corner.
 =================  ====================  =====  =========  ============  ============  ============
 Row                Limit                 Unit   Source     tt            slow          fast
 =================  ====================  =====  =========  ============  ============  ============
-gain_full          >= -0.4, <= 0.4       dB     extracted  -0.0664       -0.0666       -0.0677
-gain_full          >= -0.4, <= 0.4       dB     schematic  -0.0672       -0.0677       -0.0683
-gain_full          >= -0.4, <= 0.4       dB     model      -0.0664       -0.0651       -0.0690
-gain_lp            >= -0.4, <= 0.4       dB     extracted  -0.0458       -0.0489       -0.0434
-gain_lp            >= -0.4, <= 0.4       dB     schematic  -0.0471       -0.0505       -0.0445
-gain_lp            >= -0.4, <= 0.4       dB     model      -0.0458       -0.0478       -0.0440
-fc_full            >= 300, <= 500        kHz    extracted  382.6         306.7         489.5
-fc_full            >= 300, <= 500        kHz    schematic  382.2         306.5         488.9
-fc_full            >= 300, <= 500        kHz    model      383.5         307.6         490.6
-fc_lp              >= 75, <= 125         kHz    extracted  95.54         77.00         121.7
-fc_lp              >= 75, <= 125         kHz    schematic  95.47         76.95         121.6
-fc_lp              >= 75, <= 125         kHz    model      95.72         77.13         121.9
-thd_full           <= -46                dB     extracted  -85.79        -81.78        -88.01
-thd_full           <= -46                dB     schematic  -85.40        -81.39        -87.74
-thd_full           <= -46                dB     model      -77.11        -71.73        -81.86
-pm_dm_full         >= 45                 deg    extracted  62.10         58.85         58.66
-pm_dm_full         >= 45                 deg    schematic  64.67         60.71         60.62
-pm_dm_lp           >= 45                 deg    extracted  56.57         63.71         50.52
-pm_dm_lp           >= 45                 deg    schematic  59.47         66.44         52.03
-pm_cm_full         >= 45                 deg    extracted  111.9         114.4         110.2
-pm_cm_full         >= 45                 deg    schematic  111.8         114.3         110.1
-pm_cm_lp           >= 45                 deg    extracted  109.6         111.3         107.6
-pm_cm_lp           >= 45                 deg    schematic  110.1         111.7         108.1
-noise_full         <= 80                 uVrms  extracted  65.67         68.45         64.71
-noise_full         <= 80                 uVrms  schematic  65.84         68.79         64.78
-noise_full         <= 80                 uVrms  model      64.62         66.42         64.32
-psrr_full          >= 40                 dB     extracted  63.16 (20)    -             -
-psrr_full          >= 40                 dB     schematic  64.87 (20)    -             -
-psrr_full          >= 40                 dB     model      65.35 (5)     -             -
-psrr_lp            >= 40                 dB     extracted  59.64 (20)    -             -
-psrr_lp            >= 40                 dB     schematic  59.94 (20)    -             -
-psrr_lp            >= 40                 dB     model      68.44 (5)     -             -
-psrr_full_stretch  >= 55                 dB     extracted  63.16 (20)    -             -
-psrr_full_stretch  >= 55                 dB     schematic  64.87 (20)    -             -
-psrr_lp_stretch    >= 55                 dB     extracted  59.64 (20)    -             -
-psrr_lp_stretch    >= 55                 dB     schematic  59.94 (20)    -             -
-idd_full           <= 1100               uA     extracted  1083          -             -
-idd_full           <= 1100               uA     schematic  1056          -             -
-idd_lp             <= 320                uA     extracted  300.8         -             -
-idd_lp             <= 320                uA     schematic  293.5         -             -
-wake               <= 50                 us     extracted  14.79         17.77         11.12
-wake               <= 50                 us     schematic  14.74         17.78         11.02
+gain_full          >= -0.4, <= 0.4       dB     extracted  -0.0626       -0.0628       -0.0638
+gain_full          >= -0.4, <= 0.4       dB     schematic  -0.0636       -0.0641       -0.0646
+gain_full          >= -0.4, <= 0.4       dB     model      -0.0626       -0.0615       -0.0650
+gain_lp            >= -0.4, <= 0.4       dB     extracted  -0.0448       -0.0480       -0.0423
+gain_lp            >= -0.4, <= 0.4       dB     schematic  -0.0462       -0.0497       -0.0435
+gain_lp            >= -0.4, <= 0.4       dB     model      -0.0448       -0.0469       -0.0429
+fc_full            >= 300, <= 500        kHz    extracted  383.1         302.9         495.2
+fc_full            >= 300, <= 500        kHz    schematic  382.7         302.8         494.5
+fc_full            >= 300, <= 500        kHz    model      383.1         304.3         495.0
+fc_lp              >= 75, <= 125         kHz    extracted  95.56         76.30         122.8
+fc_lp              >= 75, <= 125         kHz    schematic  95.49         76.25         122.7
+fc_lp              >= 75, <= 125         kHz    model      95.69         76.40         123.0
+thd_full           <= -46                dB     extracted  -84.78        -73.11        -89.41
+thd_full           <= -46                dB     schematic  -84.37        -72.81        -89.01
+thd_full           <= -46                dB     model      -77.38        -71.96        -82.31
+pm_dm_full         >= 45                 deg    extracted  63.56         67.26         59.67
+pm_dm_full         >= 45                 deg    schematic  65.12         69.72         60.73
+pm_dm_lp           >= 45                 deg    extracted  56.45         63.45         50.27
+pm_dm_lp           >= 45                 deg    schematic  59.67         66.27         52.10
+pm_cm_full         >= 45                 deg    extracted  108.2         110.8         106.5
+pm_cm_full         >= 45                 deg    schematic  108.1         110.7         106.3
+pm_cm_lp           >= 45                 deg    extracted  108.5         110.3         106.4
+pm_cm_lp           >= 45                 deg    schematic  109.0         110.8         107.1
+noise_full         <= 80                 uVrms  extracted  63.36         66.28         62.35
+noise_full         <= 80                 uVrms  schematic  63.63         66.71         62.51
+noise_full         <= 80                 uVrms  model      62.30         64.18         61.91
+psrr_full          >= 40                 dB     extracted  63.59 (20)    62.43 (20)    65.11 (20)
+psrr_full          >= 40                 dB     schematic  68.15 (20)    66.85 (20)    69.53 (20)
+psrr_full          >= 40                 dB     model      68.59 (5)     -             -
+psrr_lp            >= 40                 dB     extracted  58.82 (20)    56.18 (20)    60.85 (20)
+psrr_lp            >= 40                 dB     schematic  58.61 (20)    55.59 (20)    61.18 (20)
+psrr_lp            >= 40                 dB     model      71.25 (5)     -             -
+psrr_full_stretch  >= 55                 dB     extracted  63.59 (20)    62.43 (20)    65.11 (20)
+psrr_full_stretch  >= 55                 dB     schematic  68.15 (20)    66.85 (20)    69.53 (20)
+psrr_lp_stretch    >= 55                 dB     extracted  58.82 (20)    56.18 (20)    60.85 (20)
+psrr_lp_stretch    >= 55                 dB     schematic  58.61 (20)    55.59 (20)    61.18 (20)
+idd_full           <= 1100               uA     extracted  1061          -             -
+idd_full           <= 1100               uA     schematic  1035          -             -
+idd_lp             <= 320                uA     extracted  294.8         -             -
+idd_lp             <= 320                uA     schematic  287.7         -             -
+wake               <= 50                 us     extracted  14.77         17.96         11.10
+wake               <= 50                 us     schematic  14.69         18.16         11.00
 bias_start         <= 50                 us     extracted  0             0             0
 bias_start         <= 50                 us     schematic  0             0             0
-function_tt_pass   >= -1, <= 1           dB     extracted  -0.0665       -             -
-function_tt_pass   >= -1, <= 1           dB     schematic  -0.0674       -             -
-function_tt_stop   >= 20                 dB     extracted  28.65         -             -
-function_tt_stop   >= 20                 dB     schematic  28.64         -             -
-function_pass      >= -1, <= 1           dB     extracted  -0.0665       -0.0666       -0.0678
-function_pass      >= -1, <= 1           dB     schematic  -0.0674       -0.0678       -0.0685
-function_stop      >= 20                 dB     extracted  28.65         32.54         24.39
-function_stop      >= 20                 dB     schematic  28.64         32.54         24.37
-model_fc           <= 5                  %      extracted  0.2520        0.2740        0.2140
-model_fc           <= 5                  %      schematic  0.2450        0.2620        0.2040
-model_thd_stretch  <= -56                dB     extracted  -77.11        -71.73        -81.86
-model_thd_stretch  <= -56                dB     schematic  -76.94        -71.53        -81.85
+function_tt_pass   >= -1, <= 1           dB     extracted  -0.0629       -             -
+function_tt_pass   >= -1, <= 1           dB     schematic  -0.0639       -             -
+function_tt_stop   >= 20                 dB     extracted  28.29         -             -
+function_tt_stop   >= 20                 dB     schematic  28.30         -             -
+function_pass      >= -1, <= 1           dB     extracted  -0.0629       -0.0635       -0.0641
+function_pass      >= -1, <= 1           dB     schematic  -0.0639       -0.0648       -0.0649
+function_stop      >= 20                 dB     extracted  28.29         32.20         23.97
+function_stop      >= 20                 dB     schematic  28.30         32.23         23.97
+model_fc           <= 5                  %      extracted  0.1300        0.4610        0.1450
+model_fc           <= 5                  %      schematic  0.1180        0.4280        0.1410
+model_thd_stretch  <= -56                dB     extracted  -77.38        -71.96        -82.31
+model_thd_stretch  <= -56                dB     schematic  -77.15        -71.71        -82.21
 logic_bench        <= 0                         extracted  0             -             -
 logic_bench        <= 0                         schematic  0             -             -
 logic_reset        <= 0                         extracted  0             -             -
 logic_reset        <= 0                         schematic  0             -             -
 flow_clean         <= 0                         extracted  0             -             -
 flow_clean         <= 0                         schematic  0             -             -
-flow_slack_slow    >= 0                  ns     extracted  0.8991        -             -
-flow_slack_slow    >= 0                  ns     schematic  0.8991        -             -
-flow_slack_fast    >= 0                  ns     extracted  3.635         -             -
-flow_slack_fast    >= 0                  ns     schematic  3.635         -             -
-rewake             <= 50                 us     extracted  11.54         14.33         8.995
-rewake             <= 50                 us     schematic  11.48         14.27         8.960
-preset             <= 50                 us     extracted  10.88         13.94         8.510
-preset             <= 50                 us     schematic  10.89         17.07         8.525
-q_full             >= 0.6717, <= 0.7424         extracted  0.7057        0.7083        0.7045
-q_full             >= 0.6717, <= 0.7424         schematic  0.7046        0.7074        0.7030
-q_full             >= 0.6717, <= 0.7424         model      0.7036        0.7057        0.7025
-q_lp               >= 0.6717, <= 0.7424         extracted  0.7065        0.7097        0.7033
-q_lp               >= 0.6717, <= 0.7424         schematic  0.7056        0.7091        0.7023
-q_lp               >= 0.6717, <= 0.7424         model      0.7038        0.7072        0.7007
-noise_full_hot     <= 80                 uVrms  extracted  71.55         79.12         64.71
-noise_full_hot     <= 80                 uVrms  schematic  71.73         79.47         64.78
-psrr_full_corners  >= 40                 dB     extracted  -             62.27 (20)    64.25 (20)
-psrr_full_corners  >= 40                 dB     schematic  -             64.00 (20)    66.07 (20)
-psrr_lp_corners    >= 40                 dB     extracted  -             56.23 (20)    62.63 (20)
-psrr_lp_corners    >= 40                 dB     schematic  -             56.71 (20)    62.74 (20)
-mode_settle        <= 50                 us     extracted  0.4347        0.5331        0.3399
-mode_settle        <= 50                 us     schematic  0.3820        0.3792        0.3144
-mismatch_gain      >= -0.4, <= 0.4       dB     extracted  -0.0647 (20)  -0.0704 (20)  -0.0623 (20)
-mismatch_gain      >= -0.4, <= 0.4       dB     schematic  -0.0777 (20)  -0.0840 (20)  -0.0742 (20)
+flow_slack_slow    >= 0                  ns     extracted  0.6566        -             -
+flow_slack_slow    >= 0                  ns     schematic  0.6566        -             -
+flow_slack_fast    >= 0                  ns     extracted  3.611         -             -
+flow_slack_fast    >= 0                  ns     schematic  3.611         -             -
+rewake             <= 50                 us     extracted  11.55         14.47         8.934
+rewake             <= 50                 us     schematic  11.50         14.40         8.899
+preset             <= 50                 us     extracted  10.97         14.26         8.836
+preset             <= 50                 us     schematic  10.97         14.46         9.138
+noise_full_hot     <= 80                 uVrms  extracted  69.02         76.49         62.35
+noise_full_hot     <= 80                 uVrms  schematic  69.31         76.95         62.51
+trim_ron16         <= 1200               ohm    extracted  -             973.6         -
+trim_ron16         <= 1200               ohm    schematic  -             973.6         -
+trim_hold          >= 5                  Mohm   extracted  54.51         627.4         8.706
+trim_hold          >= 5                  Mohm   schematic  54.51         627.4         8.706
+trim_vg_load       <= 0.7                pF     extracted  0.4677        0.4870        0.4822
+trim_vg_load       <= 0.7                pF     schematic  0.4677        0.4870        0.4822
+trim_out_load      <= 2                  pF     extracted  1.252         1.175         1.377
+trim_out_load      <= 2                  pF     schematic  1.252         1.175         1.377
+trim_pm_dm_full    >= 45                 deg    extracted  59.96 (2)     63.09 (2)     55.54 (2)
+trim_pm_dm_full    >= 45                 deg    schematic  61.52 (2)     65.01 (2)     56.60 (2)
+trim_pm_dm_lp      >= 45                 deg    extracted  52.21 (2)     58.67 (2)     46.43 (2)
+trim_pm_dm_lp      >= 45                 deg    schematic  54.62 (2)     61.25 (2)     47.86 (2)
+trim_pm_cm_full    >= 45                 deg    extracted  107.8 (2)     110.6 (2)     105.7 (2)
+trim_pm_cm_full    >= 45                 deg    schematic  107.7 (2)     110.6 (2)     105.5 (2)
+trim_pm_cm_lp      >= 45                 deg    extracted  108.0 (2)     109.9 (2)     105.6 (2)
+trim_pm_cm_lp      >= 45                 deg    schematic  108.4 (2)     110.4 (2)     106.2 (2)
+trim_thd           <= -46                dB     extracted  -             -68.60 (2)    -88.80 (2)
+trim_thd           <= -46                dB     schematic  -             -68.49 (2)    -88.46 (2)
+mode_settle        <= 50                 us     extracted  0.4207        0.5611        0.3434
+mode_settle        <= 50                 us     schematic  0.4139        0.5445        0.3145
+mismatch_gain      >= -0.4, <= 0.4       dB     extracted  -0.0643 (20)  -0.0704 (20)  -0.0628 (20)
+mismatch_gain      >= -0.4, <= 0.4       dB     schematic  -0.0610 (20)  -0.0670 (20)  -0.0593 (20)
 mismatch_polarity  <= 0                         extracted  0 (20)        0 (20)        0 (20)
 mismatch_polarity  <= 0                         schematic  0 (20)        0 (20)        0 (20)
-model_thd          <= -46                dB     extracted  -77.11        -71.73        -81.86
-model_thd          <= -46                dB     schematic  -76.94        -71.53        -81.85
-model_psrr_full    >= 40                 dB     extracted  65.35 (5)     -             -
-model_psrr_full    >= 40                 dB     schematic  70.18 (5)     -             -
-model_psrr_lp      >= 40                 dB     extracted  68.44 (5)     -             -
-model_psrr_lp      >= 40                 dB     schematic  74.14 (5)     -             -
+model_thd          <= -46                dB     extracted  -77.38        -71.96        -82.31
+model_thd          <= -46                dB     schematic  -77.15        -71.71        -82.21
+model_psrr_full    >= 40                 dB     extracted  68.59 (5)     -             -
+model_psrr_full    >= 40                 dB     schematic  69.80 (5)     -             -
+model_psrr_lp      >= 40                 dB     extracted  71.25 (5)     -             -
+model_psrr_lp      >= 40                 dB     schematic  72.48 (5)     -             -
+q_full             >= 0.6717, <= 0.7424         extracted  0.7013        0.7017        0.7004
+q_full             >= 0.6717, <= 0.7424         schematic  0.7005        0.7013        0.6993
+q_full             >= 0.6717, <= 0.7424         model      0.7011        0.7029        0.7003
+q_lp               >= 0.6717, <= 0.7424         extracted  0.7062        0.7092        0.7030
+q_lp               >= 0.6717, <= 0.7424         schematic  0.7053        0.7086        0.7020
+q_lp               >= 0.6717, <= 0.7424         model      0.7034        0.7067        0.7004
+trim_fc_full       >= -2, <= 2           %      extracted  0.1640        -0.4150       -0.0850
+trim_fc_full       >= -2, <= 2           %      schematic  0.0520        -0.5200       -0.1830
+trim_fc_lp         >= -3, <= 3           %      extracted  -0.3020       -1.281        0.3000
+trim_fc_lp         >= -3, <= 3           %      schematic  -0.3830       -1.373        0.2320
+trim_code          >= -15, <= 14                extracted  2.000         11.00         -11.00
+trim_code          >= -15, <= 14                schematic  2.000         11.00         -11.00
+trim_noise         <= 80                 uVrms  extracted  63.00         63.36         63.71
+trim_noise         <= 80                 uVrms  schematic  63.27         63.74         63.89
+trim_fc_full_fine  >= -1, <= 1           %      extracted  0.1640        -0.4150       -0.0850
+trim_fc_full_fine  >= -1, <= 1           %      schematic  0.0520        -0.5200       -0.1830
 =================  ====================  =====  =========  ============  ============  ============
 
 Table 5.2. Figures of the extracted run that no row holds.
@@ -220,13 +259,13 @@ Table 5.2. Figures of the extracted run that no row holds.
 ================================================  =====  ==========  ==========  ==========
 Figure                                            Unit   tt          slow        fast
 ================================================  =====  ==========  ==========  ==========
-supply current, powered down (en low), mode high  nA     0.7208      -           -
-supply current, powered down (en low), mode low   nA     0.7208      -           -
-input noise, low-power mode, 1 kHz to 400 kHz     µVrms  266.0       354.2       206.9
-input noise, low-power mode, 1 kHz to 100 kHz     µVrms  59.79       62.59       58.55
-stopband floor, full mode, 3 MHz to 10 MHz        dB     -36.46      -40.27      -32.29
-stopband floor, low-power mode, 3 MHz to 10 MHz   dB     -45.89      -47.13      -44.82
-untrimmed output offset, worst of the samples     mV     8.859 (20)  8.842 (20)  8.897 (20)
+supply current, powered down (en low), mode high  nA     1.089       -           -
+supply current, powered down (en low), mode low   nA     1.090       -           -
+input noise, low-power mode, 1 kHz to 400 kHz     µVrms  261.9       353.3       202.1
+input noise, low-power mode, 1 kHz to 100 kHz     µVrms  59.29       62.25       57.99
+stopband floor, full mode, 3 MHz to 10 MHz        dB     -35.75      -39.51      -31.61
+stopband floor, low-power mode, 3 MHz to 10 MHz   dB     -45.94      -47.18      -44.72
+untrimmed output offset, worst of the samples     mV     7.344 (20)  7.470 (20)  7.202 (20)
 ================================================  =====  ==========  ==========  ==========
 
 Table 5.3. Figures of the model bench beside the transistor filter.
@@ -234,41 +273,220 @@ Table 5.3. Figures of the model bench beside the transistor filter.
 =======================================================  =====  ======  ======  ======
 Figure                                                   Unit   tt      slow    fast
 =======================================================  =====  ======  ======  ======
-cutoff error against the transistors, worse mode         %      0.2520  0.2740  0.2140
-input noise, full mode, 1 kHz to 400 kHz                 µVrms  64.62   66.42   64.32
-the same, transistor filter                              µVrms  65.67   68.45   64.71
-input noise, low-power mode, 1 kHz to 400 kHz            µVrms  238.9   315.8   187.8
-the same, transistor filter                              µVrms  266.0   354.2   206.9
-THD at 0.8 Vppd, 50 kHz, full mode                       dB     -77.11  -71.73  -81.86
-OTA GBW in the filter position, full mode, worse OTA     MHz    13.13   9.924   17.90
-the same, low-power mode                                 MHz    3.966   2.948   5.569
-OTA A0 into its filter load, full mode, worse OTA        dB     50.64   50.27   50.89
-the same, low-power mode                                 dB     50.15   49.56   50.78
-PSRR at 100 kHz, full mode, worst sample (5 at tt)       dB     65.35   -       -
-the same, transistor filter, same samples (5 at tt)      dB     64.93   -       -
-PSRR at 100 kHz, low-power mode, worst sample (5 at tt)  dB     68.44   -       -
-the same, transistor filter, same samples (5 at tt)      dB     59.64   -       -
+cutoff error against the transistors, worse mode         %      0.1300  0.4610  0.1450
+input noise, full mode, 1 kHz to 400 kHz                 µVrms  62.30   64.18   61.91
+the same, transistor filter                              µVrms  63.36   66.28   62.35
+input noise, low-power mode, 1 kHz to 400 kHz            µVrms  233.5   312.4   182.3
+the same, transistor filter                              µVrms  261.9   353.3   202.1
+THD at 0.8 Vppd, 50 kHz, full mode                       dB     -77.38  -71.96  -82.31
+OTA GBW in the filter position, full mode, worse OTA     MHz    14.56   10.91   20.02
+the same, low-power mode                                 MHz    4.051   2.996   5.723
+OTA A0 into its filter load, full mode, worse OTA        dB     51.25   50.83   51.55
+the same, low-power mode                                 dB     50.38   49.75   51.06
+PSRR at 100 kHz, full mode, worst sample (5 at tt)       dB     68.59   -       -
+the same, transistor filter, same samples (5 at tt)      dB     63.78   -       -
+PSRR at 100 kHz, low-power mode, worst sample (5 at tt)  dB     71.25   -       -
+the same, transistor filter, same samples (5 at tt)      dB     60.95   -       -
 =======================================================  =====  ======  ======  ======
 
 .. end generated results
 
 The model reads the OTAs' GBW in their filter positions below the plan's
-budget of 15 MHz in full mode and 3.75 MHz in low-power mode (table 5.3),
-because the filter's virtual grounds sit 20 mV to 30 mV below vcm. Every
-filter row holds, since C, RQ and the low-power trim were centred on
-transistor runs, and the item stands in signoff/pending.
+budget of 15 MHz in full mode at tt and slow, and of 3.75 MHz in low-power
+mode at slow (table 5.3), because the OTA output CM sits about 24 mV below
+its trip level and the virtual grounds 16 mV to 22 mV below vcm at tt
+(cmlevel testbench). Raising the output CM to the trip level cost the
+full-mode DM margin at fast (doc/failures/output-cm.rst). Every filter row
+holds, since C, RQ and the low-power trim were centred on transistor runs,
+and the item stands in signoff/pending.
 
-6 Current, offset and area
+6 Cutoff trim
+-------------
+
+The untrimmed cutoff holds its window at tt, slow and fast, but not at the
+crossings of the specification's ranges (section 11), where the passives
+alone move RC by 1.683 against the 1.667 that the window allows. The trim
+pins set all four capacitor arrays (C1p, C1m, C2p, C2m) to the same code, and
+one code serves both modes, because the modes change R and never C.
+
+Each array (ip/carray.spice) is 64 equal cap_mim_m3_1 units of
+11.66 µm × 11.66 µm, C_centre/48 each: 33 fixed units and 31 trim units in
+binary groups of 1, 2, 4, 8 and 16. ctrl decodes the group bits as
+t = {trim[4], ~trim[3:0]}, so 15 − k trim units are in and the pins low
+(k = 0) give 48 units, the untrimmed centre. The fixed part is built from the
+same unit, so that the MIM's edge term keeps k = 0 on the centre at every
+capacitor corner. The array spans 33/48 to 64/48 of the centre, and the
+cutoff 0.75 to 1.45 of it in steps of about 2.1 % at the centre and 3 % at
+the top code.
+
+All top plates sit on the virtual ground, which sees MIM plates and no
+switch junction. Each trim unit is switched at the OTA-output end by its own
+transmission gate (nfet_01v8_lvt 10/0.15 with its body on vss,
+pfet_01v8_lvt 4/0.35 with its well on quiet). An off group's free plates are
+held at vcm for DC only by one pfet_01v8_lvt of 0.42/8 per group, whose gate
+is on the group's NMOS gate line, so that they float in band. The plan's long
+NMOS hold put too much channel on the virtual grounds
+(doc/failures/hold-capacitance.rst). Every trim gate line comes from an
+inverter on the quiet rail in gatedrive, as the bank lines do.
+
+The switch budgets are rows of the carray testbench, which simulates one
+array alone, loaded as in the filter. The end-code rows run the stab and thd
+testbenches at k = −16 and k = +15, where C is smallest and largest. Their
+figures at each corner are in table 5.1.
+
+=================  ================================================  ==============
+Row                Quantity                                          Limit
+=================  ================================================  ==============
+trim_ron16         Ron of the 16-unit group at the output's DC       ≤ 1200 Ω
+                   level, slow
+trim_hold          hold resistance of an off group, every corner     ≥ 5 MΩ
+trim_vg_load       capacitance added on the virtual ground at        ≤ 0.7 pF
+                   k = −16, 0, +15, at 10 MHz and 400 kHz
+trim_out_load      capacitance added on the OTA output, the same     ≤ 2 pF
+                   codes and frequencies
+trim_pm_dm_full,   DM and CM phase margin of both loops in both      ≥ 45°
+trim_pm_dm_lp,     modes at k = −16 and +15, OTA2 loaded by 2 pF
+trim_pm_cm_full,
+trim_pm_cm_lp
+trim_thd           THD at 0.8 Vppd, 50 kHz, full mode, k = −16 and   ≤ −46 dB
+                   +15, slow and fast
+=================  ================================================  ==============
+
+6.1 Trimmed cutoff
+~~~~~~~~~~~~~~~~~~
+
+The trim testbench (benches/trim.py with benches/trim.sp) searches the code
+as a tester would, then runs .ac in both modes and .noise in full mode at the
+code found. Its rows hold the trimmed full-mode cutoff within 2 % of 400 kHz
+(trim_fc_full), the low-power cutoff at the same code within 3 % of 100 kHz
+(trim_fc_lp), the code found within −15 to +14, one code short of each end
+(trim_code), and the input noise at that code at 80 µVrms (trim_noise). The
+stretch row trim_fc_full_fine prints the full-mode error against ±1 %, which
+a sixth bit would need. Table 6.1 gives the bench's figures at tt, slow and
+fast from ``signoff run signoff/biquad.toml`` and at the five crossings
+from ``signoff run signoff/crossings.toml``, both with the extracted OTA
+core. The columns k − 1 and k + 1 are the full-mode errors of the two
+neighbouring codes, so the code found is the nearer of each pair.
+
+.. begin generated trimmed figures
+
+Table 6.1. The trim bench at the sign-off corners and the crossings.
+
+================  ================================  ====  =============  ==================  ========  ========  =======  ============
+Corner            Conditions                        Code  Full error, %  Low-power error, %  k - 1, %  k + 1, %  Q, full  Noise, µVrms
+================  ================================  ====  =============  ==================  ========  ========  =======  ============
+tt                tt, 1.2 V, 27 °C                  +2    +0.164         -0.302              -2.090    +2.435    0.7029   63.00
+slow              ss, passives high, 1.14 V, 0 °C   +11   -0.415         -1.281              -3.269    +2.450    0.7163   63.36
+fast              ff, passives low, 1.32 V, 70 °C   -11   -0.085         +0.300              -1.839    +1.641    0.6931   63.71
+ss_hot_high       ss, passives high, 1.14 V, 70 °C  +12   -0.845         -2.599              -3.726    +2.087    0.7154   72.63
+ff_cold_low       ff, passives low, 1.32 V, 0 °C    -13   +0.129         +0.858              -1.553    +1.805    0.6927   55.47
+ff_cold_low_1v14  ff, passives low, 1.14 V, 0 °C    -13   +0.194         +0.891              -1.488    +1.878    0.6946   56.15
+ff_hot_high_1v14  ff, passives high, 1.14 V, 70 °C  +13   -0.929         -2.319              -3.881    +2.103    0.7148   73.26
+ss_cold_low_1v14  ss, passives low, 1.14 V, 0 °C    -14   +0.375         +1.760              -1.271    +2.029    0.6932   55.89
+================  ================================  ====  =============  ==================  ========  ========  =======  ============
+
+.. end generated trimmed figures
+
+The low-power error is the full-mode error plus a mode ratio that moves with
+the code: the cutoff of the low-power mode falls a little less than that of
+full mode as C grows, so the ratio of the two cutoffs runs from 3.96 at
+k = −16 to 4.11 at k = +15 at tt (table 6.2), and about as far at the
+crossing ss_hot_high. A run with the
+same capacitance in plainly scaled units at k = 0 gave the same ratio, so the
+spread does not come from the switches; its cause in the rest of the filter
+was not isolated. It is wider than the plan's budget of −0.72 % to +0.55 %,
+and it is why the low-power error is the thinner of the two at the crossings
+that need the end codes (table 6.1).
+
+6.2 Cutoff at every code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The curve below gives the cutoff of both modes over the nominal against the
+code at tt, slow and fast. The grey band is ±2 %. The curve and table 6.2
+(the cutoff at every code at tt) were made by ``make trim-figure``, which
+runs the ac testbench with the extracted OTA core at each code and corner.
+
+.. image:: figures/trim_codes.png
+
+Table 6.2. The cutoff at every code at tt.
+
+.. begin generated trim table
+
+====  ===============  ====================  =====
+Code  Full mode (kHz)  Low-power mode (kHz)  Ratio
+====  ===============  ====================  =====
+-16   284.75           71.95                 3.958
+-15   289.29           73.06                 3.960
+-14   294.14           74.25                 3.961
+-13   299.24           75.46                 3.965
+-12   304.19           76.67                 3.968
+-11   309.48           77.95                 3.970
+-10   315.16           79.33                 3.973
+-9    320.71           80.65                 3.976
+-8    326.56           82.06                 3.979
+-7    332.85           83.57                 3.983
+-6    339.14           85.08                 3.986
+-5    345.67           86.64                 3.990
+-4    352.73           88.31                 3.994
+-3    359.79           90.02                 3.997
+-2    367.18           91.76                 4.001
+-1    375.23           93.65                 4.007
+0     383.13           95.56                 4.009
+1     391.64           97.54                 4.015
+2     400.66           99.70                 4.019
+3     409.74           101.83                4.024
+4     419.73           104.11                4.031
+5     429.75           106.55                4.033
+6     440.54           109.00                4.042
+7     451.86           111.69                4.046
+8     463.67           114.39                4.053
+9     476.41           117.31                4.061
+10    489.45           120.36                4.066
+11    503.74           123.56                4.077
+12    518.34           127.00                4.081
+13    534.37           130.55                4.093
+14    550.93           134.41                4.099
+15    568.94           138.39                4.111
+====  ===============  ====================  =====
+
+.. end generated trim table
+
+6.3 Trim procedure
+~~~~~~~~~~~~~~~~~~
+
+A production tester trims each part once, in full mode, and stores the
+code, which then serves both modes.
+
+1. Power the part at its supply with en and mode high and a small
+   differential sine through the 100 Ω source per side; 0.2 Vppd keeps the
+   filter linear.
+2. Read the output amplitude at 1 kHz. This is the passband gain.
+3. Set the pins to the code k = w − 16, with w the five-bit offset-binary
+   word. The pins carry w with its top bit inverted, so w = 16 is the pins
+   low and k = 0.
+4. Search w over five steps from its top bit down: set the bit, read the
+   gain at 400 kHz relative to the 1 kHz gain, and keep the bit if that gain
+   is still below −3.01 dB (the cutoff is still below 400 kHz), or clear it
+   otherwise.
+5. The search ends on the highest code still below −3.01 dB. Read the next
+   code up as well, and keep whichever of the two lies nearer −3.01 dB.
+6. Store the code in the part's trim memory and apply it at every power-up.
+
+A code found at −16 or +15 means that the part lies beyond the range that
+the trim was designed for, which no corner or crossing in table 6.1 needs.
+
+7 Current, offset and area
 --------------------------
 
 The supply current at tt is the idd row of table 5.1. The power-down current
 in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
-transient, before the enable edge. The extracted core draws about 27 µA more
-than the schematic in full mode. Its NMOS fingers of 12 µm and 14 µm and PMOS fingers
-of 25 µm are simulated apart, where the schematic has single wide devices.
-A lone-device check at ss found narrow fingers off by several percent of
-current per width, which is the likely cause. The offset is not trimmed and has no limit. Table 5.2 gives the
-worst output offset of the 20 samples at each corner from the mismatch
+transient, before the enable edge. The extracted core draws 26 µA more than
+the schematic in full mode (1061.2 µA against 1035.2 µA at tt). Its NMOS
+fingers of 12 µm and 14 µm and PMOS fingers of 25 µm are simulated apart,
+where the schematic has single wide devices. A lone-device check at ss found
+narrow fingers off by several percent of current per width, which is the
+likely cause. The offset is not trimmed and has no limit. Table 5.2 gives
+the worst output offset of the 20 samples at each corner from the mismatch
 testbench.
 
 The OTA area is that of the drawn core, from ``signoff run
@@ -280,17 +498,18 @@ table lists.
 Part                Area, µm²  Basis
 ==================  =========  =====================================================
 two OTAs            59,090     drawn core, 29,545 µm² each
-four C arrays       26,490     eight 28.77 µm × 28.77 µm MIM units each
+four C arrays       35,320     64 units of 11.66 µm × 11.66 µm each, bare MIM, with
+                               the trim switches and holds under the plates
 eight banks         19,300     per bank: 1,400 µm² of resistor at 1.4 µm pitch, wells
                                of 365 µm² and 650 µm² with the switches
 bias                11,000     ten 30 µm × 30 µm MIM units, about 2,000 µm² of devices
 gatedrive           6,500      reservoir of 6,000 µm², rail resistors and drivers
 ctrl                2,500      the flow's die, 50 µm × 50 µm
-routing             37,500     30 % of the sum above
-total               162,000    about 0.16 mm²
+routing             40,110     30 % of the sum above
+total               173,820    about 0.17 mm²
 ==================  =========  =====================================================
 
-7 Typical curves
+8 Typical curves
 ----------------
 
 The curves below come from ``signoff sim`` runs of the filter with the
@@ -330,7 +549,7 @@ The OTA core layout was rendered from build/layout/ota.gds by
 
 .. image:: figures/ota_layout.png
 
-8 Behavioural model
+9 Behavioural model
 -------------------
 
 The model (model/) is the differential half circuit of the Tow-Thomas
@@ -344,7 +563,7 @@ and v, which four equations tie together at each frequency:
 
 Each OTA's open-circuit gain is A(s) = A0 / ((1 + s/ω1)(1 + s/ω2)), whose two
 poles are fitted exactly to the measured gain at the mode's nominal cutoff,
-so its GBW is |A|·f there. G1, GQ, G2 and G3 are the banks' measured series
+so its GBW is \|A\|·f there. G1, GQ, G2 and G3 are the banks' measured series
 admittances (with the 100 Ω source in G1), Y1 and Y2 the OTA input
 admittance and the banks' shunt at their switch ends, and Zo the OTA output
 impedance. Noise adds 8kT Re(1/G) in series with each bank and each OTA's
@@ -362,22 +581,25 @@ position's resistors to the DC levels of their far ends. The bench then
 runs the transistor filter's ac and noise testbenches, and in a mismatch
 sample its psrr testbench, and prints both sets of figures (table 5.3).
 The model's cutoff holds within the 5 % of model_fc at every corner, its
-noise reads up to 3 % low in full mode and about 10 % low in low-power mode,
-and its full-mode PSRR agrees with the transistors' within about 5 dB in the
+noise reads up to 3 % low in full mode and 10 % to 12 % low in low-power
+mode, and its full-mode PSRR lies within 8 dB of the transistors' in the
 same five sample runs. Each run's seed draws the block decks' mismatch apart
-from the filter's, so the two agree in spread and not sample by sample. Its low-power PSRR reads 4 dB to 16 dB high, because it leaves out
-common-mode ripple that bank mismatch turns differential. The history of the noise
+from the filter's, so the two agree in spread and not sample by sample. Its
+low-power PSRR reads from 1 dB below to 17 dB above theirs, because it
+leaves out common-mode ripple that bank mismatch turns differential. The history of the noise
 figure is in doc/failures/model-noise.rst.
 
-9 Control logic
----------------
+10 Control logic
+----------------
 
-ctrl decodes full = en & mode, full_b, en_i and en_b. The logic bench runs a
-self-checking testbench (tests/logic/ctrl_tb.sv) through all 64 sequences of
-three (en, mode) vectors and a power-up reset test
-(tests/logic/ctrl_reset_tb.sv), both in Icarus Verilog on the RTL and on the
-synthesised cells. The flow bench takes ctrl through the stock OpenROAD flow
-on sky130hd (scripts/ctrl_flow.sh, flow/) against a 10 ns virtual clock
+ctrl decodes full = en & mode, full_b, en_i and en_b, and the trim group
+bits t = {trim[4], ~trim[3:0]}, which are static and do not depend on en.
+The logic bench runs a self-checking testbench (tests/logic/ctrl_tb.sv)
+through all 64 sequences of three (en, mode) vectors at each of the 32 trim
+codes, 225,280 checks on the RTL and as many on the cells, and a power-up
+reset test (tests/logic/ctrl_reset_tb.sv) of 147,456 checks, both in Icarus
+Verilog on the RTL and on the synthesised cells. The flow bench takes ctrl
+through the stock OpenROAD flow on sky130hd (scripts/ctrl_flow.sh, flow/) against a 10 ns virtual clock
 with 4 ns of input delay and 2 ns of output delay, and times the routed
 design with a 5 % derate at ss_n40C_1v28 and ff_100C_1v95, each with only
 its own Liberty loaded. Their figures are the logic and flow rows of table
@@ -388,27 +610,33 @@ analog testbenches simulate the cell netlist of ``make ctrl``
 (scripts/ctrl_netlist.py, with buf_16 and buf_4 output drivers). The logic
 bench checks that netlist's cells as well as the RTL.
 
-10 Crossings
+11 Crossings
 ------------
 
-``make crossings`` ran the short testbenches once at the crossings of the
-specification's ranges, outside CI, and doc/crossings.rst holds every figure.
-The untrimmed cutoff leaves its window at five crossings, because the
+The five crossings of the specification's ranges where the cutoff is
+furthest from its centre are the corners of signoff/crossings.toml, which
+CI signs off with the ac, noise and trim testbenches on the extracted OTA
+core. The untrimmed cutoff leaves its window at all five, because the
 passives alone move RC by a factor of 1.683 at one temperature against the
-window's 1.667 and res_high_po rises with temperature. Full-mode noise
-reaches 80.5 µVrms with ff transistors, 1.14 V, 70 °C and the passives high.
-These cases stand in signoff/pending with their figures.
+window's 1.667 and res_high_po rises with temperature. These two rows
+(fc_full and fc_lp with the pins low) stand in signoff/pending with their
+figures, and every trimmed row holds at every crossing (table 6.1).
+doc/crossings.rst holds every figure of that run and of ``make crossings``,
+which also runs the long testbenches there outside CI (thd, stab, the wakes,
+and 20 PSRR and mismatch samples).
 
-11 Unmet items
+12 Unmet items
 --------------
 
 signoff/pending lists every open item, and .ci/run prints it. These are the
-crossing cases of section 10, the OTA's GBW and A0 in its filter position
-against the plan's budget (section 5), and two finds in documents that the
-project does not own. Every row of the specification is met at tt, slow and
-fast on the extracted OTA core. The stretch rows are met.
+untrimmed cutoff at the crossings (section 11), the OTA's GBW and A0 in its
+filter position against the plan's budget (section 5), and the area budget
+of the macro, which is measured once the arrays and the macro are drawn.
+Every row of the specification and every trim row is met at tt, slow and
+fast on the extracted OTA core, and every trim row at every crossing. The
+stretch rows are met in the run of table 5.1.
 
-12 Runs
+13 Runs
 -------
 
 The following table names the run that made each figure of this datasheet.
@@ -420,7 +648,11 @@ Table 5.1, extracted            ``signoff run signoff/biquad.toml`` (``make sign
 Table 5.1, schematic            ``make results`` (build/schematic.toml, no OTA layout key)
 Table 5.1, model; table 5.3     the model bench of the extracted run
 Table 5.2                       the idd, noise, ac and mismatch testbenches of the extracted run
+Table 6.1, tt, slow, fast       the trim testbench of ``make signoff``
+Table 6.1, crossings            ``signoff run signoff/crossings.toml`` (``make signoff-crossings``,
+                                in CI)
+Table 6.2, trim curve           ``make trim-figure`` (ac testbench at 32 codes, extracted OTA core)
 OTA area                        ``signoff run signoff/ota.toml`` (``make signoff-ota``)
-Curves of section 7             ``make figures``, ``make model-thd``, ``make layout-figure``
+Curves of section 8             ``make figures``, ``make model-thd``, ``make layout-figure``
 Crossings                       ``make crossings``
 ==============================  ===================================================================

@@ -106,12 +106,13 @@ diagnostic figures of the bias, stab and thd testbenches were read from
      - The CM detector loop is inside the OTA, so a probe at its ports
        finds no CM crossover.
      - High
-     - The averaging node and the CM error input come out as cmo and cmi,
-       joined at the top level. stab builds the filter from leaf cells with
-       a probe in each link.
+     - The averaging node and the CM error input come out as cmo and cmi.
+       The filter's core subcircuit brings them and each OTA output out as
+       port pairs, which the top level joins and the stab testbench opens
+       for its probes, so no testbench holds a copy of the top level.
      - stab
-     - pm_cm 108.8° full and 117.7° low-power. The extracted core is not
-       drawn yet, so this runs on the schematic only.
+     - pm_cm_full 108.2° and pm_cm_lp 108.6° at tt with the extracted OTA
+       core, from the run of section 6.
 
 2 Changes since the plan
 ------------------------
@@ -218,10 +219,10 @@ samples.
        by 594 kΩ and about 50 pF. Each line is held by one on device in
        either state, so the off state and the wake are unchanged. See the
        note on gate ripple in doc/failures/.
-     - psrr (rows psrr_full, psrr_lp at tt, psrr_full_corners,
-       psrr_lp_corners at slow and fast), wake, preset, rbank
-     - psrr_full 63.2 dB and psrr_lp 59.6 dB at tt, 62.3 dB and 56.2 dB
-       at slow and fast. The stretch rows of 55 dB are met.
+     - psrr (rows psrr_full and psrr_lp, 20 samples at each of tt, slow
+       and fast), wake, preset, rbank
+     - psrr_full 63.6 dB and psrr_lp 58.8 dB at tt, 62.4 dB and 56.2 dB
+       at slow. The stretch rows of 55 dB are met.
    * - RV2
      - The OTA gave 23.8 dB at 400 kHz (GBW 6.2 MHz read as \|A\|·f), so the
        filter fitted Q = 0.84 (full) and 0.79 (low power) with f0 13 % low.
@@ -233,9 +234,9 @@ samples.
        are in the note on OTA droop in doc/failures/.
      - ota (ota_gbw_full_mhz, row gbw_full of signoff/ota.toml), ac (rows
        q_full and q_lp by measure/qfit.py), stab
-     - GBW 19.58, 18.34 and 20.60 MHz at tt, slow and fast (extracted
-       OTA alone). Q 0.703 to 0.709 in both modes. DM margin 58.7° full
-       and 50.5° low power at fast.
+     - GBW 19.58, 18.33 and 20.60 MHz at tt, slow and fast (extracted
+       OTA alone). Q 0.700 to 0.709 in both modes. DM margin 59.7° full
+       and 50.3° low power at fast.
    * - RV3
      - noise_full was 84.7 µVrms at ss, 1.14 V, 70 °C with the passives
        high.
@@ -245,16 +246,19 @@ samples.
        NMOS per side. The attempts are in the note on hot noise in
        doc/failures/.
      - noise, row noise_full_hot (at 70 °C at every corner)
-     - noise_full_hot 79.1 µVrms at slow and 70 °C, noise_full 68.5 µVrms
-       at slow and 65.7 µVrms at tt.
+     - noise_full_hot 76.5 µVrms at slow and 70 °C, noise_full 66.3 µVrms
+       at slow and 63.4 µVrms at tt.
    * - RV4
      - The untrimmed cutoff leaves its window at the crossings.
      - Medium
-     - None untrimmed. ``make crossings`` runs every short testbench at the
-       five crossings and writes doc/crossings.rst. The cutoff misses stand
-       in signoff/pending under crossing keys with their figures.
-     - doc/crossings.rst
-     - See doc/crossings.rst.
+     - The five-bit trim of section 6. The crossings are the corners of
+       signoff/crossings.toml, which CI signs off with the ac, noise and
+       trim testbenches. The untrimmed cutoff misses stand in
+       signoff/pending under crossing keys with their figures, and
+       doc/crossings.rst is written from the run's report.
+     - ac and trim at the crossings
+     - Untrimmed fc_full 284.8 kHz to 524.2 kHz; trimmed within −0.929 %
+       to +0.375 % of 400 kHz.
    * - RV5
      - The pending reason for psrr_lp named PMOS load mismatch, which RV1
        disproved.
@@ -269,23 +273,23 @@ samples.
      - The goal left the lock. The noise testbench prints low-power noise
        over 1 kHz to 400 kHz and over 1 kHz to 100 kHz.
      - noise
-     - 266.0 µVrms and 59.8 µVrms at tt.
+     - 261.9 µVrms and 59.3 µVrms at tt.
 
 The repairs brought three more cases, each kept as a row of the project's
 configuration. A mode change while the filter runs with 0.1 V of DC input
-settles to 1 % in 0.53 µs at worst (mode_settle). Twenty mismatch samples at
+settles to 1 % in 0.56 µs at worst (mode_settle). Twenty mismatch samples at
 each corner show no latch and no reversed OTA gain (mismatch_gain −0.070 dB
 at worst, mismatch_polarity 0), and the untrimmed differential output offset,
-which the specification does not bound, reaches 8.9 mV. In low-power mode the
+which the specification does not bound, reaches 7.5 mV. In low-power mode the
 Miller resistor's outer part had to grow from 32 µm to 36 µm, because at 32 µm
 the filter fell into a 1.5 MHz limit cycle after a preset at slow on the
-schematic, and the preset row now gives 13.9 µs.
+schematic, and the preset row now gives 14.3 µs at slow.
 
-The stopband floor from 3 MHz to 10 MHz is −36.5 dB (full) and −45.9 dB
-(low power) at tt, and −32.3 dB and −44.8 dB at fast (ac testbench, figures
-stop_full_db and stop_lp_db). In full mode the response is still falling at
+The stopband floor from 3 MHz to 10 MHz is −35.8 dB (full) and −45.9 dB
+(low power) at tt, and −31.6 dB and −44.7 dB at fast (ac testbench, figures
+stop_full_db and stop_lp_db, run of section 6). In full mode the response is still falling at
 3 MHz. In low-power mode it levels off near −49 dB from about 2 MHz, where
-the loop gain of the low-power OTAs (GBW about 6 MHz by |A|·f at 100 kHz)
+the loop gain of the low-power OTAs (GBW about 6 MHz by \|A\|·f at 100 kHz)
 runs out, so each integrator no longer holds its virtual ground and the input
 couples through R and C into the OTA outputs. A bump of about 3 dB near
 7 MHz sits at the unity crossing of the low-power OTAs (7.7 MHz to 8.4 MHz in
@@ -334,19 +338,19 @@ on the extracted OTA core at the named corner.
        (doc/failures/model-noise.rst). Low-power noise still reads about
        10 % low at every corner.
      - model
-     - 64.6 against 65.7 µVrms full, 238.9 against 266.0 µVrms low power, tt
+     - 62.3 against 63.4 µVrms full, 233.5 against 261.9 µVrms low power, tt
    * - MV3
-     - The model's low-power PSRR reads 4 dB to 16 dB above the transistors'
-       in the same five sample runs, while its full-mode PSRR agrees within
-       about 5 dB. The block decks draw their own mismatch in each run. It counts each OTA's own supply-to-DM gain with the CM ripple
+     - The model's low-power PSRR reads from 1 dB below to 17 dB above the
+       transistors' in the same five sample runs, while its full-mode PSRR
+       lies within 8 dB of theirs. The block decks draw their own mismatch in each run. It counts each OTA's own supply-to-DM gain with the CM ripple
        that the filter puts on its inputs, and the banks' injection into the
        virtual grounds, but not CM ripple that bank mismatch turns
        differential.
      - Low
-     - None. The transistor rows psrr_lp and psrr_lp_corners hold the limit.
+     - None. The transistor row psrr_lp holds the limit at every corner.
      - model, psrr
-     - Worst of five at tt: 68.4 against 59.6 dB (low power), 65.4 against
-       64.9 dB (full)
+     - Worst of five at tt: 71.3 against 61.0 dB (low power), 68.6 against
+       63.8 dB (full)
 
 6 Review of the trim
 --------------------
@@ -380,7 +384,9 @@ signoff/crossings.toml``, worst over the corners named.
        on the low line (see the note on the hold in doc/failures/).
      - carray (row trim_hold, output load of the off groups at 10 MHz),
        stab at k = −16 and +15 (rows trim_pm_*)
-     - HOLD_FIGURE
+     - trim_hold 8.71 MΩ at fast, 54.5 MΩ at tt and 627 MΩ at slow. The
+       least end-code margin is the low-power DM loop at fast and
+       k = −16, 46.4° (trim_pm_dm_lp), against 50.3° at k = 0.
    * - RV8
      - Switches at the virtual-ground end put their channel and junctions
        on the node that sets OTA2's noise gain, and couple their gate
@@ -392,7 +398,10 @@ signoff/crossings.toml``, worst over the corners named.
        ground, every gate line from a quiet-rail inverter in gatedrive.
      - carray (rows trim_ron16, trim_vg_load, trim_out_load), noise_full_hot
        at k = 0, thd at k = −16 and +15 (row trim_thd)
-     - LOAD_FIGURE
+     - trim_ron16 974 Ω at slow; trim_vg_load 0.487 pF at slow and
+       trim_out_load 1.38 pF at fast, each the worst of k = −16, 0, +15 at
+       10 MHz and 400 kHz; noise_full_hot 76.5 µVrms at slow and 70 °C;
+       trim_thd −68.6 dB at slow and k = −16.
    * - RV9
      - A search on the absolute gain at 400 kHz errs by +0.8 %, and a
        successive approximation stops up to one step below.
@@ -402,7 +411,9 @@ signoff/crossings.toml``, worst over the corners named.
        nearer of the code found and the next code up.
      - trim at tt, slow, fast and the five crossings (rows trim_fc_full,
        trim_fc_lp, trim_code, trim_noise)
-     - SEARCH_FIGURE
+     - trim_fc_full −0.415 % to +0.164 % at tt, slow and fast and
+       −0.929 % to +0.375 % at the crossings; codes −11 to +11 at the
+       corners and −14 to +13 at the crossings (trim_code).
    * - RV10
      - The drawn arrays with a dummy ring exceed the 0.2 mm² area budget.
      - Low
@@ -417,4 +428,34 @@ k = 0 holds 48 units at every capacitor corner. The kit's MIM has an edge
 term that weighs more on the 11.66 µm unit than on the 28.77 µm unit that
 the untrimmed filter used, so at cap high the array reads about 1 % more
 than the old one and at cap low about 1 % less. The untrimmed cutoff
-therefore spreads a little wider over the corners. EDGE_FIGURE
+therefore spreads a little wider over the corners: fc_full reads 302.9 kHz
+at slow and 495.2 kHz at fast, against 306.7 kHz at slow before the trim.
+
+One more case came out of the built trim. The ratio of the two modes'
+cutoffs moves with the code, so one code does not centre both modes as the
+plan's budget of −0.72 % to +0.55 % assumed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - RV11
+     - At ss_hot_high the trim needs k = +12, where the low-power cutoff
+       sits 1.8 % further below 100 kHz than the full-mode cutoff below
+       400 kHz. The ratio of the two cutoffs runs from 3.96 at k = −16 to
+       4.11 at k = +15 at tt (``make trim-figure``), and about as far at
+       ss_hot_high. A trial with the same capacitance
+       in plainly scaled units at k = 0 gave the same ratio, so the
+       switches do not cause it; its cause in the rest of the filter was
+       not isolated.
+     - Medium
+     - None. The low-power limit of ±3 % holds the spread.
+     - trim at the crossings (row trim_fc_lp)
+     - trim_fc_lp −2.599 % at ss_hot_high, with the full-mode error at
+       −0.845 %; −1.281 % to +0.300 % at tt, slow and fast.

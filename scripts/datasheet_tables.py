@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 """Writes the results tables of doc/datasheet.rst between its generated
 markers, from the values of two sign-off runs (extracted OTA core and
-schematic OTA) and the model bench's own figures in the extracted run."""
+schematic OTA) and the model bench's own figures in the extracted run, and
+the table of trimmed figures from the trim bench of the extracted run and of
+the crossings run, which it also prints in Markdown for the README."""
 import argparse
 import csv
 import math
@@ -17,6 +19,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 BEGIN = ".. begin generated results"
 END = ".. end generated results"
+TRIM_BEGIN = ".. begin generated trimmed figures"
+TRIM_END = ".. end generated trimmed figures"
+
+# Trim bench figures, by printed name, and their column headings
+TRIM_FIGURES = [("code", "Code", "{:+.0f}"), ("fc_full_err_pct", "Full error, %", "{:+.3f}"),
+                ("fc_lp_err_pct", "Low-power error, %", "{:+.3f}"),
+                ("fc_full_err_lower_pct", "k - 1, %", "{:+.3f}"),
+                ("fc_full_err_upper_pct", "k + 1, %", "{:+.3f}"), ("q_full", "Q, full", "{:.4f}"),
+                ("noise_full_uvrms", "Noise, µVrms", "{:.2f}")]
 
 # Spec rows that the model bench gives a figure for, by its printed name
 MODEL_FIGURES = {
@@ -207,6 +218,43 @@ def unbound_lines(run):
     return simple_table(header, body)
 
 
+def corner_words(config):
+    """Corner name -> its process, passives, supply and temperature in words."""
+    data = tomllib.loads((ROOT / config).read_text())
+    words = {}
+    for corner in data.get("corner", []):
+        parts = [corner["process"]]
+        if "res" in corner:
+            parts.append(f"passives {corner['res']}")
+        words[corner["name"]] = ", ".join(parts + [f"{corner['vdd']:g} V", f"{corner['temp']:g} °C"])
+    return words
+
+
+def trim_rows(runs):
+    """Header and rows of the trim bench's figures at each corner of each
+    run, in run order."""
+    header = ("Corner", "Conditions", *(heading for _, heading, _ in TRIM_FIGURES))
+    body = []
+    for run, config in runs:
+        words = corner_words(config)
+        figures = read_bench(run, "trim", "code")
+        for corner in list(words):
+            if corner not in figures:
+                fail(f"{run}: the trim bench has no run at {corner}")
+            values = figures[corner][0]
+            missing = [key for key, _, _ in TRIM_FIGURES if key not in values]
+            if missing:
+                fail(f"{run}: the trim bench at {corner} printed no {', '.join(missing)}")
+            cells = [form.format(values[key]) for key, _, form in TRIM_FIGURES]
+            body.append((corner, words[corner], *cells))
+    return header, body
+
+
+def markdown_table(header, body):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(map(str, line)) + " |" for line in body]
+
+
 def simple_table(header, body):
     widths = [max(len(str(line[i])) for line in [header] + body) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -231,6 +279,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", default="build/signoff/biquad")
     parser.add_argument("--schematic", default="build/signoff/schematic")
+    parser.add_argument("--crossings", default="build/signoff/crossings")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
@@ -248,6 +297,15 @@ def main(argv=None):
     lines += ["", END]
 
     splice(ROOT / args.datasheet, BEGIN, END, lines)
+
+    lines = [TRIM_BEGIN, "", "Table 6.1. The trim bench at the sign-off corners and the crossings.", ""]
+    header, body = trim_rows([(args.extracted, "signoff/biquad.limits.toml"),
+                              (args.crossings, "signoff/crossings.toml")])
+    lines += simple_table(header, body) + ["", TRIM_END]
+    splice(ROOT / args.datasheet, TRIM_BEGIN, TRIM_END, lines)
+
+    # The same table for the README, which takes it as printed
+    print("\n".join(markdown_table(header, body)))
     return 0
 
 

@@ -141,6 +141,9 @@ def plot_trim(args):
     rows = []
     for corner in args.corners:
         folders = code_folders(args.run, corner)
+        missing = sorted(set(range(-16, 16)) - set(folders))
+        if missing:
+            raise FigureError(f"{args.run}: no {corner} run at codes {missing}")
         for mode, label in MODES:
             cutoffs = [run_figure(path, f"fc_{mode}_khz", "post.log") for path in folders.values()]
             ratio = [cutoff / NOMINAL_KHZ[mode] for cutoff in cutoffs]

@@ -6,12 +6,16 @@ is an active-RC Tow-Thomas biquad of two NMOS-inverter OTAs, which have no
 differential pair, on res_high_po resistors and MIM capacitors. The mode pin
 selects a 400 kHz cutoff (full mode) or a 100 kHz cutoff (low-power mode) by
 switching every resistor bank and the OTA current by four, and the enable pin
-wakes the filter from a power-down state. A self-biased β-multiplier sets the
+wakes the filter from a power-down state. Five static trim pins set the four
+capacitor arrays, so that a tester can bring the cutoff to within 2 % of
+400 kHz and 3 % of 100 kHz at every corner and crossing (section 3.2). A self-biased β-multiplier sets the
 OTA current and the common-mode level, so the OTA transconductance tracks the
 filter's resistors.
 
 The circuit exists as transistors. The OTA core is drawn (section 4), and
-every filter testbench simulates its extraction in both filter positions. A
+every filter testbench simulates its extraction in both filter positions,
+with the banks, capacitor arrays, bias, gatedrive and control cells as
+schematics. A
 Python model of the filter (model/) takes its parameters from block runs at
 each corner. The datasheet, doc/datasheet.rst, gives every row at each
 corner on the schematic, on the extracted core and from the model, with the
@@ -80,60 +84,73 @@ stand in signoff/pending, which .ci/run prints.
 
 | Row | Limit | Unit | Schematic, worst | Extracted OTA, worst |
 |---|---|---|---|---|
-| gain_full | at least -0.4, at most 0.4 | dB | -0.0683 at fast | -0.0677 at fast |
-| gain_lp | at least -0.4, at most 0.4 | dB | -0.0505 at slow | -0.0489 at slow |
-| fc_full | at least 300, at most 500 | kHz | 306.5 at slow | 306.7 at slow |
-| fc_lp | at least 75, at most 125 | kHz | 76.95 at slow | 77 at slow |
-| thd_full | at most -46 | dB | -81.39 at slow | -81.78 at slow |
-| pm_dm_full | at least 45 | deg | 60.62 at fast | 58.66 at fast |
-| pm_dm_lp | at least 45 | deg | 52.03 at fast | 50.52 at fast |
-| pm_cm_full | at least 45 | deg | 110.1 at fast | 110.2 at fast |
-| pm_cm_lp | at least 45 | deg | 108.1 at fast | 107.6 at fast |
-| noise_full | at most 80 | uVrms | 68.79 at slow | 68.45 at slow |
-| psrr_full | at least 40 | dB | 64.87 at tt sample 8 | 63.16 at tt sample 8 |
-| psrr_lp | at least 40 | dB | 59.94 at tt sample 15 | 59.64 at tt sample 4 |
-| idd_full | at most 1100 | uA | 1056 at tt | 1083 at tt |
-| idd_lp | at most 320 | uA | 293.5 at tt | 300.8 at tt |
-| wake | at most 50 | us | 17.78 at slow | 17.77 at slow |
+| gain_full | at least -0.4, at most 0.4 | dB | -0.0646 at fast | -0.0638 at fast |
+| gain_lp | at least -0.4, at most 0.4 | dB | -0.0497 at slow | -0.048 at slow |
+| fc_full | at least 300, at most 500 | kHz | 302.8 at slow | 302.9 at slow |
+| fc_lp | at least 75, at most 125 | kHz | 76.25 at slow | 76.3 at slow |
+| thd_full | at most -46 | dB | -72.81 at slow | -73.11 at slow |
+| pm_dm_full | at least 45 | deg | 60.73 at fast | 59.67 at fast |
+| pm_dm_lp | at least 45 | deg | 52.1 at fast | 50.27 at fast |
+| pm_cm_full | at least 45 | deg | 106.3 at fast | 106.5 at fast |
+| pm_cm_lp | at least 45 | deg | 107.1 at fast | 106.4 at fast |
+| noise_full | at most 80 | uVrms | 66.71 at slow | 66.28 at slow |
+| psrr_full | at least 40 | dB | 66.85 at slow sample 10 | 62.43 at slow sample 18 |
+| psrr_lp | at least 40 | dB | 55.59 at slow sample 10 | 56.18 at slow sample 11 |
+| idd_full | at most 1100 | uA | 1035 at tt | 1061 at tt |
+| idd_lp | at most 320 | uA | 287.7 at tt | 294.8 at tt |
+| wake | at most 50 | us | 18.16 at slow | 17.96 at slow |
 | bias_start | at most 50 | us | 0 at tt | 0 at tt |
-| function_tt_pass | at least -1, at most 1 | dB | -0.0674 at tt | -0.0665 at tt |
-| function_tt_stop | at least 20 | dB | 28.64 at tt | 28.65 at tt |
-| function_pass | at least -1, at most 1 | dB | -0.0685 at fast | -0.0678 at fast |
-| function_stop | at least 20 | dB | 24.37 at fast | 24.39 at fast |
-| model_fc | at most 5 | % | 0.262 at slow | 0.274 at slow |
+| function_tt_pass | at least -1, at most 1 | dB | -0.0639 at tt | -0.0629 at tt |
+| function_tt_stop | at least 20 | dB | 28.3 at tt | 28.29 at tt |
+| function_pass | at least -1, at most 1 | dB | -0.0649 at fast | -0.0641 at fast |
+| function_stop | at least 20 | dB | 23.97 at fast | 23.97 at fast |
+| model_fc | at most 5 | % | 0.428 at slow | 0.461 at slow |
 | logic_bench | at most 0 |  | 0 at tt | 0 at tt |
 | logic_reset | at most 0 |  | 0 at tt | 0 at tt |
 | flow_clean | at most 0 |  | 0 at tt | 0 at tt |
-| flow_slack_slow | at least 0 | ns | 0.8991 at tt | 0.8991 at tt |
-| flow_slack_fast | at least 0 | ns | 3.635 at tt | 3.635 at tt |
-| rewake | at most 50 | us | 14.27 at slow | 14.33 at slow |
-| preset | at most 50 | us | 17.07 at slow | 13.94 at slow |
-| q_full | at least 0.6717, at most 0.7424 |  | 0.703 at fast | 0.7045 at fast |
-| q_lp | at least 0.6717, at most 0.7424 |  | 0.7023 at fast | 0.7033 at fast |
-| noise_full_hot | at most 80 | uVrms | 79.47 at slow temp=70 | 79.12 at slow temp=70 |
-| psrr_full_corners | at least 40 | dB | 64 at slow sample 8 | 62.27 at slow sample 8 |
-| psrr_lp_corners | at least 40 | dB | 56.71 at slow sample 15 | 56.23 at slow sample 4 |
-| mode_settle | at most 50 | us | 0.382 at tt | 0.5331 at slow |
-| mismatch_gain | at least -0.4, at most 0.4 | dB | -0.08402 at slow sample 16 | -0.07044 at slow sample 4 |
+| flow_slack_slow | at least 0 | ns | 0.6566 at tt | 0.6566 at tt |
+| flow_slack_fast | at least 0 | ns | 3.611 at tt | 3.611 at tt |
+| q_full | at least 0.6717, at most 0.7424 |  | 0.6993 at fast | 0.7004 at fast |
+| q_lp | at least 0.6717, at most 0.7424 |  | 0.702 at fast | 0.703 at fast |
+| trim_fc_full | at least -2, at most 2 | % | -0.52 at slow | -0.415 at slow |
+| trim_fc_lp | at least -3, at most 3 | % | -1.373 at slow | -1.281 at slow |
+| trim_code | at least -15, at most 14 |  | 11 at slow | 11 at slow |
+| trim_noise | at most 80 | uVrms | 63.89 at fast | 63.71 at fast |
+| rewake | at most 50 | us | 14.4 at slow | 14.47 at slow |
+| preset | at most 50 | us | 14.46 at slow | 14.26 at slow |
+| noise_full_hot | at most 80 | uVrms | 76.95 at slow temp=70 | 76.49 at slow temp=70 |
+| trim_ron16 | at most 1200 | ohm | 973.6 at slow | 973.6 at slow |
+| trim_hold | at least 5 | Mohm | 8.706 at fast | 8.706 at fast |
+| trim_vg_load | at most 0.7 | pF | 0.487 at slow | 0.487 at slow |
+| trim_out_load | at most 2 | pF | 1.377 at fast | 1.377 at fast |
+| trim_pm_dm_full | at least 45 | deg | 56.6 at fast code=-16 | 55.54 at fast code=-16 |
+| trim_pm_dm_lp | at least 45 | deg | 47.86 at fast code=-16 | 46.43 at fast code=-16 |
+| trim_pm_cm_full | at least 45 | deg | 105.5 at fast code=-16 | 105.7 at fast code=-16 |
+| trim_pm_cm_lp | at least 45 | deg | 106.2 at fast code=-16 | 105.6 at fast code=-16 |
+| trim_thd | at most -46 | dB | -68.49 at slow code=-16 | -68.6 at slow code=-16 |
+| mode_settle | at most 50 | us | 0.5445 at slow | 0.5611 at slow |
+| mismatch_gain | at least -0.4, at most 0.4 | dB | -0.06704 at slow sample 17 | -0.0704 at slow sample 8 |
 | mismatch_polarity | at most 0 |  | 0 at tt sample 1 | 0 at tt sample 1 |
-| model_thd | at most -46 | dB | -71.53 at slow | -71.73 at slow |
-| model_psrr_full | at least 40 | dB | 70.18 at tt sample 5 | 65.35 at tt sample 5 |
-| model_psrr_lp | at least 40 | dB | 74.14 at tt sample 5 | 68.44 at tt sample 3 |
+| model_thd | at most -46 | dB | -71.71 at slow | -71.96 at slow |
+| model_psrr_full | at least 40 | dB | 69.8 at tt sample 3 | 68.59 at tt sample 4 |
+| model_psrr_lp | at least 40 | dB | 72.48 at tt sample 4 | 71.25 at tt sample 4 |
 
-The extracted core draws 27 µA more in full mode than the schematic. Its
-14 µm and 12 µm NMOS fingers and 25 µm PMOS fingers are simulated apart,
-where the schematic has single wide devices, and a lone-device check at ss
-found narrow fingers off by several percent of current per width, which is
-the likely cause. The table leaves out these figures of the same extracted
-run, which have no limit:
+The extracted core draws 26 µA more in full mode than the schematic
+(1061.2 µA against 1035.2 µA at tt). Its 14 µm and 12 µm NMOS fingers and
+25 µm PMOS fingers are simulated apart, where the schematic has single wide
+devices, and a lone-device check at ss found narrow fingers off by several
+percent of current per width, which is the likely cause. The trim rows run
+at the code that their testbench finds or at the end codes (section 3.2),
+and every other row with the trim pins low. The following table gives
+figures of the same extracted run that have no limit.
 
 | Figure                                   | tt     | slow   | fast   | Unit  |
 |------------------------------------------|--------|--------|--------|-------|
-| noise, low power, 1 kHz to 400 kHz       | 266.0  | 354.2  | 206.9  | µVrms |
-| noise, low power, 1 kHz to 100 kHz       | 59.8   | 62.6   | 58.6   | µVrms |
-| stopband floor, full, 3 MHz to 10 MHz    | -36.5  | -40.3  | -32.3  | dB    |
-| stopband floor, low power, 3 MHz to 10 MHz | -45.9 | -47.1 | -44.8  | dB    |
-| untrimmed output offset, worst of 60 samples | 8.9 (all corners) |  |  | mV |
+| noise, low power, 1 kHz to 400 kHz       | 261.9  | 353.3  | 202.1  | µVrms |
+| noise, low power, 1 kHz to 100 kHz       | 59.3   | 62.3   | 58.0   | µVrms |
+| stopband floor, full, 3 MHz to 10 MHz    | -35.8  | -39.5  | -31.6  | dB    |
+| stopband floor, low power, 3 MHz to 10 MHz | -45.9 | -47.2 | -44.7  | dB    |
+| untrimmed output offset, worst of 20 samples | 7.3 | 7.5 | 7.2 | mV |
 | OTA area                                 | 29545  |        |        | µm²   |
 
 mode_settle changes the mode while the filter runs with 0.1 V of DC input,
@@ -193,6 +210,49 @@ filter is off.
 
 ![Wake from enable at tt](doc/figures/wake_tt.png)
 
+### 3.2 Cutoff trim
+
+Each capacitor array is 64 equal MIM units, 33 fixed and 31 trim units in
+binary groups of 1, 2, 4, 8 and 16, each trim unit switched at the OTA
+output by its own transmission gate. The pins carry a two's-complement code
+k, and ctrl switches in 15 − k trim units, so the pins low (k = 0) give 48
+units, the untrimmed centre on which every locked row is judged. One code
+serves both modes, because the modes change R and never C. The datasheet
+(section 6) gives the design, the switch budgets and the cutoff at all 32
+codes at tt.
+
+A tester trims each part once in full mode: it reads the gain at 1 kHz,
+then searches the offset-binary word w = k + 16 from its top bit down over
+five steps, keeping a bit while the gain at 400 kHz relative to the 1 kHz
+gain is still below −3.01 dB, then compares the code found with the next
+code up and keeps the one nearer −3.01 dB. The trim testbench does the same
+at every corner, then runs .ac in both modes and .noise in full mode at the
+code found. The following table gives its figures at tt, slow and fast from
+`signoff run signoff/biquad.toml` and at the five crossings from
+`signoff run signoff/crossings.toml`, both with the extracted OTA core
+(printed by `make datasheet`). The errors are against 400 kHz and 100 kHz,
+and the columns k − 1 and k + 1 give the full-mode errors of the
+neighbouring codes. The rows hold the full-mode error within ±2 %
+(trim_fc_full), the low-power error within ±3 % (trim_fc_lp), the code
+within −15 to +14 (trim_code) and the noise at 80 µVrms (trim_noise).
+
+| Corner | Conditions | Code | Full error, % | Low-power error, % | k - 1, % | k + 1, % | Q, full | Noise, µVrms |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.2 V, 27 °C | +2 | +0.164 | -0.302 | -2.090 | +2.435 | 0.7029 | 63.00 |
+| slow | ss, passives high, 1.14 V, 0 °C | +11 | -0.415 | -1.281 | -3.269 | +2.450 | 0.7163 | 63.36 |
+| fast | ff, passives low, 1.32 V, 70 °C | -11 | -0.085 | +0.300 | -1.839 | +1.641 | 0.6931 | 63.71 |
+| ss_hot_high | ss, passives high, 1.14 V, 70 °C | +12 | -0.845 | -2.599 | -3.726 | +2.087 | 0.7154 | 72.63 |
+| ff_cold_low | ff, passives low, 1.32 V, 0 °C | -13 | +0.129 | +0.858 | -1.553 | +1.805 | 0.6927 | 55.47 |
+| ff_cold_low_1v14 | ff, passives low, 1.14 V, 0 °C | -13 | +0.194 | +0.891 | -1.488 | +1.878 | 0.6946 | 56.15 |
+| ff_hot_high_1v14 | ff, passives high, 1.14 V, 70 °C | +13 | -0.929 | -2.319 | -3.881 | +2.103 | 0.7148 | 73.26 |
+| ss_cold_low_1v14 | ss, passives low, 1.14 V, 0 °C | -14 | +0.375 | +1.760 | -1.271 | +2.029 | 0.6932 | 55.89 |
+
+The curve below gives the cutoff over the nominal against the code in both
+modes at tt, slow and fast, from the ac testbench with the extracted OTA
+core at each code (`make trim-figure`). The grey band is ±2 %.
+
+![Cutoff against trim code](doc/figures/trim_codes.png)
+
 ## 4 OTA core layout
 
 The OTA core is drawn by layout/ota.tcl, a Magic script that places the kit's
@@ -219,6 +279,7 @@ following table gives the unit count of each group.
 | loads on the -1 stage           | 100/0.5  | 8              |
 | output loads                    | 100/0.5  | 9              |
 | mode-sense load                 | 100/0.5  | 1 (shared)     |
+| CM offset units, n1 to cmo      | 1.26/18  | 1              |
 | Miller Cc                       | 29 x 29  | 5              |
 
 Both arrays have tap rings and tap strips between rows. The two Rc switches
@@ -234,10 +295,10 @@ total wiring capacitance are from `signoff run signoff/ota.toml`.
 
 | Figure                      | tt     | slow   | fast   | Unit |
 |-----------------------------|--------|--------|--------|------|
-| ota_gbw_full_mhz, extracted | 19.58  | 18.34  | 20.60  | MHz  |
-| ota_gbw_full_mhz, schematic | 20.62  | 19.34  | 21.68  | MHz  |
+| ota_gbw_full_mhz, extracted | 19.58  | 18.33  | 20.60  | MHz  |
+| ota_gbw_full_mhz, schematic | 20.62  | 19.34  | 21.69  | MHz  |
 | area                        | 29545  |        |        | µm²  |
-| wiring capacitance, total   | 4890   |        |        | fF   |
+| wiring capacitance, total   | 4923   |        |        | fF   |
 
 The gbw_full row requires at least 15 MHz. Magic's DRC, the kit's KLayout
 deck and netgen's LVS are clean. The wiring capacitance of the signal pairs,
@@ -247,9 +308,9 @@ extracts between the plates of each kit MIM unit, in parallel with Cc.
 
 | Net pair   | p side | m side | Unit |
 |------------|--------|--------|------|
-| n1p, n1m   | 397    | 398    | fF   |
+| n1p, n1m   | 408    | 410    | fF   |
 | mp, mm     | 496    | 502    | fF   |
-| outp, outm | 1026   | 1001   | fF   |
+| outp, outm | 1042   | 998    | fF   |
 
 The picture below was rendered from build/layout/ota.gds by
 `make layout-figure` (scripts/plot_layout.py). The MIM plates are drawn
@@ -281,35 +342,47 @@ Liberty corners. The flow bench of signoff/biquad.toml runs the same script.
 
 `make logic` runs the logic bench of ctrl in Icarus Verilog, on the RTL and on
 the synthesised cells through the kit's functional cell models. The
-self-checking testbench (tests/logic/ctrl_tb.sv) compares the four outputs
+self-checking testbench (tests/logic/ctrl_tb.sv) compares the nine outputs
 with a truth-table model after every vector of all 64 sequences of three
-(en, mode) vectors. The reset test (tests/logic/ctrl_reset_tb.sv) powers up
-one copy of ctrl at each input vector and counts outputs that are x or z after
-power-up and after each of the 16 input transitions. The testbenches sit under
+(en, mode) vectors at each of the 32 trim codes. The reset test
+(tests/logic/ctrl_reset_tb.sv) powers up one copy of ctrl at each input
+vector and counts outputs that are x or z after power-up and after each input
+transition. The testbenches sit under
 tests/ because they verify the IP and are not delivered with it. The
 following table gives the figures of `signoff sim signoff/biquad.toml logic`.
 
 | Run | Checks | Failed or unknown |
 |---|---|---|
-| testbench, RTL | 768 | 0 |
-| testbench, cells | 768 | 0 |
-| reset test, RTL | 272 | 0 |
-| reset test, cells | 272 | 0 |
+| testbench, RTL | 225280 | 0 |
+| testbench, cells | 225280 | 0 |
+| reset test, RTL | 147456 | 0 |
+| reset test, cells | 147456 | 0 |
 
 The planted fault tests/faults/full_from_or.patch decodes full as en | mode.
-On a copy of the project it gives 192 failed checks on the RTL and 192 on the
-cells (failures = 384), while the reset test still reads 0.
+On a copy of the project it gives 22528 failed checks on the RTL and 22528 on
+the cells (failures = 45056), while the reset test still reads 0. The
+planted fault tests/faults/trim_gate_lines_crossed.patch crosses the two
+gate lines of the 16-unit trim group in ip/carray.spice, so that the group is
+in while its bit asks for it out and floats while its bit asks for it in.
+The carray testbench then reads its Ron as 2.3 GΩ, and trim_ron16 fails.
 
 `make figures` runs the ac, noise, startup and PSRR sweep testbenches on two
 cores into build/figures and draws the curves of section 3.1 into
 doc/figures.
 
-`make crossings` runs the testbenches once at the crossings of the corners
-that the specification's ranges allow, on two cores unless
-`CROSSINGS_FLAGS="--cores N"` says otherwise, and writes doc/crossings.rst.
-Its configuration, scripts/crossings.toml, lies outside signoff/, so CI never
-runs it. A trial takes flags, for example
-`make crossings CROSSINGS_FLAGS="--bench ac --crossing ss_hot_high"`.
+The crossings of the corners that the specification's ranges allow are the
+corners of signoff/crossings.toml, which CI signs off with the ac, noise and
+trim testbenches (`make signoff-crossings`). It shares its cells, benches and
+project rows with signoff/biquad.toml through signoff/biquad.shared.toml.
+`make crossings` runs it, then the long testbenches there (thd, stab, the
+wakes, and 20 PSRR and mismatch samples) through scripts/crossings_long.toml,
+which includes it and lies outside signoff/, so CI never runs them. That run
+takes about two hours on two cores (`CROSSINGS_CORES=N` gives it more), and
+scripts/crossings.py then writes doc/crossings.rst from the reports of both
+runs without judging any figure.
+`make trim-figure` runs the ac testbench at all 32 trim codes at tt, slow
+and fast, and draws doc/figures/trim_codes.png and the datasheet's table of
+the cutoff at every code.
 `make results` runs the configuration once more on the schematic OTA and
 prints the table of section 3 from that run and the last `make signoff`, and
 `make datasheet` then writes the per-corner tables of doc/datasheet.rst from
@@ -327,10 +400,13 @@ The project needs ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts
 (FLOW_HOME) and the machine's sign-off command
 `signoff`, which judges every row of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
-failed is all on the pending list. Both configurations end SIGNOFF PASS. The
-rows left in signoff/pending are the project's own (crossing cases, a budget
-of the plan that the OTA misses in its filter position, and finds in documents
-that the project does not own), which the sign-off does not judge.
+failed is all on the pending list. signoff/biquad.toml and signoff/ota.toml
+end SIGNOFF PASS, and signoff/crossings.toml ends SIGNOFF OPEN, because the
+untrimmed cutoff leaves its window at the crossings (section 3.2) and those
+rows stand in signoff/pending with their figures. The other rows there are
+the project's own (a budget of the plan that the OTA misses in its filter
+position, and the area budget of the macro, which is measured once the
+arrays are drawn), which the sign-off does not judge.
 
 ## 6 Documents
 
