@@ -69,7 +69,7 @@ corners: ctrl layout
 # thd, stab, the wakes and the PSRR and mismatch samples at the crossings, then
 # doc/crossings.rst from this run and the one of make signoff-crossings. A missed
 # row here is recorded in the document, so only a run that gave no verdict fails.
-# The long run takes about two hours on two cores (CROSSINGS_CORES=2).
+# The long run takes about two hours on two cores and half an hour on eight.
 CROSSINGS_CORES ?= 2
 crossings: signoff-crossings
 	mkdir -p build

@@ -377,7 +377,8 @@ project rows with signoff/biquad.toml through signoff/biquad.shared.toml.
 `make crossings` runs it, then the long testbenches there (thd, stab, the
 wakes, and 20 PSRR and mismatch samples) through scripts/crossings_long.toml,
 which includes it and lies outside signoff/, so CI never runs them. That run
-takes about two hours on two cores (`CROSSINGS_CORES=N` gives it more), and
+takes about two hours on two cores and about half an hour on eight
+(`CROSSINGS_CORES=8`), and
 scripts/crossings.py then writes doc/crossings.rst from the reports of both
 runs without judging any figure.
 `make trim-figure` runs the ac testbench at all 32 trim codes at tt, slow
