@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-crossings gmid clean
+.PHONY: all deps ctrl logic layout layout-figure layout-rbank layout-figure-rbank demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-rbank signoff-crossings gmid clean
 
 all: ctrl
 
@@ -50,6 +50,23 @@ $(OTA_GDS): layout/ota.tcl
 # The committed picture is remade from the drawn layout, never by hand
 layout-figure: $(OTA_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_GDS) doc/figures/ota_layout.png
+
+# ---- resistor bank layouts --------------------------------------------------------
+# One script draws both cells, rbank_r (R1, R2, R3) and rbank_q (RQ)
+RBANK_GDS := build/layout/rbank_r.gds build/layout/rbank_q.gds
+
+layout-rbank: $(RBANK_GDS)
+
+$(RBANK_GDS) &: layout/rbank.tcl
+	mkdir -p build/layout
+	rm -f $(RBANK_GDS)
+	RBANK_DIR=build/layout $(MAGIC) layout/rbank.tcl > build/layout/rbank_magic.log 2>&1 < /dev/null
+	@for gds in $(RBANK_GDS); do \
+	    test -s $$gds || { tail -n 20 build/layout/rbank_magic.log >&2; exit 1; }; \
+	done
+
+layout-figure-rbank: $(RBANK_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rbank_r.gds doc/figures/rbank_r_layout.png --width 240
 
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl layout
@@ -147,7 +164,14 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-test: unit signoff signoff-ota signoff-crossings
+# The drawn banks have no open items, so only PASS is accepted
+signoff-rbank: layout-rbank
+	mkdir -p build
+	signoff run signoff/rbank.toml 2>&1 | tee build/signoff_rbank.log
+	@tail -n 1 build/signoff_rbank.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "bank sign-off verdict is not PASS" >&2; exit 1; }
+
+test: unit signoff signoff-ota signoff-rbank signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.

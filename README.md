@@ -318,6 +318,74 @@ hollow.
 
 ![OTA core layout](doc/figures/ota_layout.png)
 
+### 4.1 Resistor banks
+
+The banks are drawn by layout/rbank.tcl as two cells of one unit length
+each, rbank_r for R1, R2 and R3 and rbank_q for RQ, with the low-power
+unit's length fixed in each. `make layout-rbank` writes
+build/layout/rbank_r.gds and build/layout/rbank_q.gds, and
+`make signoff-rbank` judges both with signoff/rbank.toml at tt, slow and
+fast. Their schematics stand beside the parameterised rbank in
+ip/rbank.spice, which the top level still uses.
+
+Each unit is four res_high_po segments in series, and the 16 segments are
+interleaved 1234 4321 1234 4321, so every unit has the same centroid. A
+dummy segment on vss closes each end of the row, and a vss tap ring surrounds
+it. The segments are 0.84 µm shorter than a quarter unit, because each of the
+three extra heads adds about 1.12 µm of body. The transmission gates stand
+above the resistors at the b end. The NMOS are two rows of 20 fingers of
+10/0.15 in one isolated p-well, tapped on b, whose deep n-well ring sits on
+quiet. The PMOS are one row of 32 fingers of 20/0.35 in an n-well tapped on
+b, with the dummy of the low-power unit at the row end. a leaves at the bottom
+on metal 3 and b at the top. quiet, full, full_b and vss run edge to edge on
+metal 4, so the p and m banks of a pair abut side by side in one orientation
+at the cell pitch of 26 µm and share these rails. A pair of each cell at
+that pitch is clean in Magic's full rules and in the kit's KLayout deck. The
+sign-off command judges each cell alone, so this pair was checked with the
+same decks outside it.
+
+The following table gives the figures of the rbank_ratio testbench on the
+extracted cells from `signoff run signoff/rbank.toml`. Both ends of each bank
+sit at the trip level of its mode, with gatedrive on the gate lines. The
+mode_ratio row holds the low-power to full-mode ratio of each cell within
+±0.5 % of its drawn value 1 + 3·lpscale (3.985 and 4.164). The deviation rows
+compare each drawn cell with the parameterised rbank of the same length.
+
+| Figure                                   | tt     | slow   | fast   | Unit |
+|------------------------------------------|--------|--------|--------|------|
+| rbank_r, full mode                       | 30.02  | 33.32  | 26.62  | kΩ   |
+| rbank_r, low-power mode                  | 119.60 | 132.50 | 106.06 | kΩ   |
+| rbank_q, full mode                       | 20.19  | 22.44  | 17.90  | kΩ   |
+| rbank_q, low-power mode                  | 84.02  | 93.14  | 74.50  | kΩ   |
+| mode ratio error, rbank_r                | -0.022 | -0.199 | -0.009 | %    |
+| mode ratio error, rbank_q                | -0.071 | -0.344 | -0.048 | %    |
+| full mode against parameterised, rbank_r | +0.011 | +0.027 | +0.010 | %    |
+| full mode against parameterised, rbank_q | +0.013 | +0.037 | +0.012 | %    |
+| unit Ron, b = 0.45 V                     | 46     | 176    | 20     | Ω    |
+| unit Ron, b = 0.50 V                     | 67     | 370    | 24     | Ω    |
+| unit Ron, b = 0.55 V                     | 97     | 533    | 28     | Ω    |
+| unit Ron, b = 0.60 V                     | 126    | 441    | 34     | Ω    |
+| load on b at 1 MHz, full mode            | 1848   | 1381   | 2268   | fF   |
+| load on b at 1 MHz, parameterised        | 1896   | 1433   | 2311   | fF   |
+| area, rbank_r                            | 3436   |        |        | µm²  |
+| area, rbank_q                            | 2937   |        |        | µm²  |
+
+The unit Ron moves at most 436 Ω between tt and slow over b = 0.45 V to
+0.60 V, against the 600 Ω that the plan allows. The load on b is about 50 fF
+below that of the parameterised bank. Magic extracts the n-well and the deep
+n-well to the substrate but not the p-well to deep n-well junction, about
+120 fF from b to quiet at tt for the drawn 345 µm², and the schematic of a
+drawn cell cannot carry it, because LVS refuses ideal elements. The
+extracted load is therefore short by about that much. The eight banks take
+6 × 3436 + 2 × 2937 = 26,490 µm², against the 19,300 µm² of the area
+estimate in the datasheet. The width of 26 µm is set by the PMOS row and the
+deep n-well's spacing to the next cell, and the height by the segments.
+
+The picture below was rendered from build/layout/rbank_r.gds by
+`make layout-figure-rbank` (scripts/plot_layout.py).
+
+![rbank_r layout](doc/figures/rbank_r_layout.png)
+
 ## 5 Use
 
 Two commands do all the set-up on a fresh machine. The first runs the filter
