@@ -77,7 +77,7 @@ rcmload vcm cmnode 15k
 * The sizes must follow xmn1, xmn2 and xrref of ip/bias.spice.
 xfix1  fixg  fixg 0      0 sky130_fd_pr__nfet_01v8_lvt w=24  l=2 ad=6.96  as=6.96  pd=48.58  ps=48.58
 xfix2  fixd  fixg fixr   0 sky130_fd_pr__nfet_01v8_lvt w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
-xfixr  fixr  0    0        sky130_fd_pr__res_high_po   w=0.69 l=20
+xfixr  fixr  0    0        sky130_fd_pr__res_high_po   w=0.69 l=20.4
 efixd  fixe  0    fixg 0 1
 vfixd  fixe  fixd 0
 ffix   0     fixg vfixd 1

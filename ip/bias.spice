@@ -6,12 +6,18 @@
 
 * ---- beta-multiplier ---------------------------------------------------------
 * NMOS units share L and density with the OTA inverters, so the OTA gm
-* follows 1/R of xrref.
-xmn1   ngate  ngate  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58  $ one unit at I_u
-xmn2   pgate  ngate  rref   vss  sky130_fd_pr__nfet_01v8_lvt w=192 l=2  ad=55.68 as=55.68 pd=384.58 ps=384.58 $ K = 8 units, larger dVGS than K = 4
+* follows 1/R of xrref. Every 24/2 NMOS unit is drawn as two 12/2 halves in
+* one array of three rows with xmn1 at its centre, each device's halves
+* placed symmetric about the centre and a shorted dummy at each row end.
+* xmp1 and xmp2 are drawn as four 8/2 quarters each in one row, P Q Q P P Q Q P,
+* with a dummy at each end.
+xmn1   ngate  ngate  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58  $ one unit at I_u, two halves at the array centre
+xmn2   pgate  ngate  rref   vss  sky130_fd_pr__nfet_01v8_lvt w=192 l=2  ad=55.68 as=55.68 pd=384.58 ps=384.58 $ K = 8 units, larger dVGS than K = 4, sixteen halves around xmn1
 xrref  rref   vss    vss         sky130_fd_pr__res_high_po   w=0.69 l=20.4                                  $ sets I_u near 8 uA at tt; 20.4 rather than 20 for 3 % of margin on idd_full
-xmp1   ngate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ lvt, 0.5 uA/sq, fits 1.14 V at slow
-xmp2   pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ long L for mirror VDS mismatch
+xrdum1 vss    vss    vss         sky130_fd_pr__res_high_po   w=0.69 l=20.4                                  $ dummy strips either side of xrref
+xrdum2 vss    vss    vss         sky130_fd_pr__res_high_po   w=0.69 l=20.4
+xmp1   ngate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ lvt, 0.5 uA/sq, fits 1.14 V at slow; four 8/2 quarters
+xmp2   pgate  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=32  l=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  $ long L for mirror VDS mismatch; four 8/2 quarters
 
 * ---- start-up -----------------------------------------------------------------
 * kick stays high while ngate is below 0.31 V to 0.39 V and pulls pgate down.
@@ -25,7 +31,9 @@ xmsrs  kick   en_b   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 * ---- output legs ---------------------------------------------------------------
 * Legs 1 to 3 follow the mode at their sink gates and leg 4 is always on. The
 * legs sink from the replica node rep, which the servo holds near 0.6 V to
-* 0.9 V, so no leg runs with its drain at vbp.
+* 0.9 V, so no leg runs with its drain at vbp. The legs, the follower sink
+* and the vcm replica NMOS are halves in the pair's array, so each copies
+* xmn1 from the same centroid.
 xmleg1 rep    gate1  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58  $ one unit, mirrors xmn1
 xmleg2 rep    gate2  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58
 xmleg3 rep    gate3  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58
@@ -47,11 +55,13 @@ xmtd3  gate3  full_b vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 * The follower xmfol drives vbp from rep one VGS lower, so vbp falls until the
 * replica carries exactly the leg current, with its VDS near the OTA loads'.
 * vbp reaches 0.15 V at slow; only the follower's sink sits under it.
+* The servo and vcm replicas are the OTA's own load cell, 100/0.5 in four
+* fingers of 25, in one row R V V R R V V R with a dummy at each end.
 xmrep1 rep    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58 $ load unit, I_u in full mode
 xmrep2 rep    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
 xmrep3 rep    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
 xmrep4 rep    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8     w=100 l=0.5 ad=29.00 as=29.00 pd=200.58 ps=200.58
-xmfol  vdd    rep    vbp    vss  sky130_fd_pr__nfet_01v8_lvt w=48  l=1  ad=13.92 as=13.92 pd=96.58  ps=96.58  $ weak inversion, VGS near 0.4 V
+xmfol  vdd    rep    vbp    vss  sky130_fd_pr__nfet_01v8_lvt w=48  l=1  ad=13.92 as=13.92 pd=96.58  ps=96.58  $ weak inversion, VGS near 0.4 V; four fingers of 12/1
 xmfsk  vbp    ngate  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96  as=6.96  pd=48.58  ps=48.58  $ one unit; also pulls vbp down at wake
 
 * The follower alone cannot drive the 23 pF of load gates ahead of the pole
@@ -59,7 +69,7 @@ xmfsk  vbp    ngate  vss    vss  sky130_fd_pr__nfet_01v8_lvt w=24  l=2  ad=6.96 
 * which lifts the loop's damping ratio from about 0.2 to about 0.8 in full
 * mode. Its bottom plate (c1, the second port) is on rep, so its substrate
 * load stays off vbp; the load gates tie vbp to vdd, and vbp has no other
-* decoupling.
+* decoupling. The ten units stand in two columns of five over the devices.
 xcc1   vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2   vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3   vbp rep sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -89,14 +99,4 @@ xmpng  ngate  en_b   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 xmppg  pgate  en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static node
 xmpvb  vbp    en     vdd    vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ charges the load gates in about 1 us
 
-* wire load estimate
-cwng   ngate  vss 5f
-cwpg   pgate  vss 4f
-cwrr   rref   vss 2f
-cwki   kick   vss 2f
-cwkp   kickp  vss 1f
-cwg1   gate1  vss 2f
-cwg2   gate2  vss 2f
-cwg3   gate3  vss 2f
-cwrep  rep    vss 5f
 .ends bias
