@@ -51,6 +51,29 @@ $(OTA_GDS): layout/ota.tcl
 layout-figure: $(OTA_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_GDS) doc/figures/ota_layout.png
 
+# ---- bias cell layout -------------------------------------------------------------
+BIAS_GDS  ?= build/layout/bias.gds
+
+.PHONY: layout-bias layout-bias-figure signoff-bias
+
+layout-bias: $(BIAS_GDS)
+
+$(BIAS_GDS): layout/bias.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	BIAS_GDS=$@ $(MAGIC) layout/bias.tcl > $(dir $@)magic_bias.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)magic_bias.log >&2; exit 1; }
+
+layout-bias-figure: $(BIAS_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(BIAS_GDS) doc/figures/bias_layout.png --width 500
+
+# The drawn bias has no open items, so only PASS is accepted
+signoff-bias: layout-bias
+	mkdir -p build
+	signoff run signoff/bias.toml 2>&1 | tee build/signoff_bias.log
+	@tail -n 1 build/signoff_bias.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "bias sign-off verdict is not PASS" >&2; exit 1; }
+
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl layout
 	signoff sim $(CONFIG) ac --corner tt
@@ -147,7 +170,7 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-test: unit signoff signoff-ota signoff-crossings
+test: unit signoff signoff-ota signoff-bias signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.
