@@ -318,6 +318,78 @@ hollow.
 
 ![OTA core layout](doc/figures/ota_layout.png)
 
+### 4.1 Bias cell layout
+
+The bias cell is drawn by layout/bias.tcl in the same manner. `make
+layout-bias` writes build/layout/bias.gds, and `make signoff-bias` judges it
+with signoff/bias.toml at tt, slow and fast. The cell is not yet listed with
+its layout in signoff/biquad.toml, so the filter rows still simulate the
+bias schematic.
+
+Every 24/2 NMOS unit is built from two 12/2 halves in one array of three
+rows, which holds the β-multiplier's pair, the four legs, the follower sink
+and the vcm replica. The halves of xmn1 sit at its centre, every device's
+halves are placed symmetric about that centre, and each row ends in a
+shorted dummy. The PMOS mirror is built from 8/2 quarters in one row
+(P Q Q P P Q Q P), the servo and vcm replicas from the OTA's load cell in
+one row (R V V R R V V R), and both rows end in dummies. The reference
+resistor has a dummy strip on each side. The ten MIM units stand in two
+columns of five over the devices. Their bottom plates on rep form one sheet
+of metal 3 and their top plates on vbp are joined on metal 4. The following
+table gives the unit count of each group.
+
+| Group                         | Unit             | Units                |
+|-------------------------------|------------------|----------------------|
+| β-multiplier, xmn1            | 12/2             | 2                    |
+| β-multiplier, xmn2            | 12/2             | 16                   |
+| legs 1 to 4                   | 12/2             | 2 each               |
+| follower sink                 | 12/2             | 2                    |
+| vcm replica NMOS              | 12/2             | 8                    |
+| NMOS array dummies            | 12/2             | 6                    |
+| PMOS mirror, xmp1 and xmp2    | 8/2              | 4 each, 2 dummies    |
+| servo and vcm replicas        | 100/0.5          | 4 each, 2 dummies    |
+| follower                      | 48/1, 4 fingers  | 1                    |
+| reference resistor            | 0.69 x 20.4      | 1, 2 dummy strips    |
+| decoupling MIM                | 30 x 30          | 10                   |
+
+The iref row compares the current of xmn1 with the value that the same pair
+and resistor set with ideal mirrors, within the ±10 % window in which
+bias_start takes the reference as started. The bias_ref testbench reads the
+current of xmn1 through a copy of its two halves held at ngate. The
+following table gives its figures from `signoff run signoff/bias.toml` on the
+extracted cell (capacitance only) and from `signoff sim signoff/bias.toml
+bias_ref --schematic`. The load unit is a 100/0.5 PMOS on vbp with its drain
+at 0.5 V.
+
+| Figure                                | tt     | slow   | fast   | Unit |
+|---------------------------------------|--------|--------|--------|------|
+| iref, extracted                       | 2.62   | -2.99  | 8.74   | %    |
+| iref, schematic                       | 2.26   | -3.54  | 8.61   | %    |
+| reference current, extracted          | 7.92   | 6.29   | 10.59  | µA   |
+| resistor-set value                    | 7.72   | 6.49   | 9.74   | µA   |
+| load unit current, extracted          | 8.37   | 6.44   | 11.75  | µA   |
+| load unit current, schematic          | 8.62   | 6.64   | 12.09  | µA   |
+| vcm, extracted                        | 0.499  | 0.519  | 0.478  | V    |
+| area                                  | 12912  |        |        | µm²  |
+| wiring capacitance, total             | 2470   |        |        | fF   |
+
+Magic's DRC, the kit's KLayout deck and netgen's LVS are clean. The PMOS
+mirror's drain mismatch puts the reference near +9 % at fast on both
+netlists. The load unit carries about 3 % less with the drawn bias at tt and
+slow, which the idd testbench sees too: with the bias and the OTA core both
+extracted (`signoff sim` at tt with the bias layout added to
+signoff/biquad.toml in a copy outside signoff/), idd_full reads 1032.7 µA and
+idd_lp 287.1 µA, against 1061.2 µA and 294.8 µA with the bias schematic. The
+planted fault tests/faults/bias_drawn_reference_length.patch draws the
+resistor and its dummies at twice their length, and the row reads −50 %,
+−53 % and −47 % at tt, slow and fast.
+
+The picture below was rendered from build/layout/bias.gds by
+`make layout-bias-figure` (scripts/plot_layout.py). The MIM plates are
+drawn hollow.
+
+![Bias cell layout](doc/figures/bias_layout.png)
+
 ## 5 Use
 
 Two commands do all the set-up on a fresh machine. The first runs the filter
