@@ -68,6 +68,29 @@ $(RBANK_GDS) &: layout/rbank.tcl
 layout-figure-rbank: $(RBANK_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rbank_r.gds doc/figures/rbank_r_layout.png --width 240
 
+# ---- bias cell layout -------------------------------------------------------------
+BIAS_GDS  ?= build/layout/bias.gds
+
+.PHONY: layout-bias layout-bias-figure signoff-bias
+
+layout-bias: $(BIAS_GDS)
+
+$(BIAS_GDS): layout/bias.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	BIAS_GDS=$@ $(MAGIC) layout/bias.tcl > $(dir $@)magic_bias.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)magic_bias.log >&2; exit 1; }
+
+layout-bias-figure: $(BIAS_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(BIAS_GDS) doc/figures/bias_layout.png --width 500
+
+# The drawn bias has no open items, so only PASS is accepted
+signoff-bias: layout-bias
+	mkdir -p build
+	signoff run signoff/bias.toml 2>&1 | tee build/signoff_bias.log
+	@tail -n 1 build/signoff_bias.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "bias sign-off verdict is not PASS" >&2; exit 1; }
+
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl layout
 	signoff sim $(CONFIG) ac --corner tt
@@ -164,14 +187,7 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-# The drawn banks have no open items, so only PASS is accepted
-signoff-rbank: layout-rbank
-	mkdir -p build
-	signoff run signoff/rbank.toml 2>&1 | tee build/signoff_rbank.log
-	@tail -n 1 build/signoff_rbank.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
-	    { echo "bank sign-off verdict is not PASS" >&2; exit 1; }
-
-test: unit signoff signoff-ota signoff-rbank signoff-crossings
+test: unit signoff signoff-ota signoff-rbank signoff-bias signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.
