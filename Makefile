@@ -12,7 +12,7 @@ SIMRUN  := build/signoff/biquad.sim
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR   ?= /tmp
 
-.PHONY: all deps ctrl logic layout layout-figure demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-crossings gmid clean
+.PHONY: all deps ctrl logic layout layout-figure layout-carray carray-figure signoff-carray demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-crossings gmid clean
 
 all: ctrl
 
@@ -50,6 +50,27 @@ $(OTA_GDS): layout/ota.tcl
 # The committed picture is remade from the drawn layout, never by hand
 layout-figure: $(OTA_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_GDS) doc/figures/ota_layout.png
+
+# ---- capacitor array pair layout --------------------------------------------------
+CARRAY_GDS ?= build/layout/carray_pair.gds
+
+layout-carray: $(CARRAY_GDS)
+
+$(CARRAY_GDS): layout/carray.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	CARRAY_GDS=$@ $(MAGIC) layout/carray.tcl > $(dir $@)carray_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)carray_magic.log >&2; exit 1; }
+
+carray-figure: $(CARRAY_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(CARRAY_GDS) doc/figures/carray_layout.png
+
+# The drawn pair has no open items, so only PASS is accepted
+signoff-carray: layout-carray
+	mkdir -p build
+	signoff run signoff/carray.toml 2>&1 | tee build/signoff_carray.log
+	@tail -n 1 build/signoff_carray.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "carray sign-off verdict is not PASS" >&2; exit 1; }
 
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl layout
@@ -147,7 +168,7 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-test: unit signoff signoff-ota signoff-crossings
+test: unit signoff signoff-ota signoff-crossings signoff-carray
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.

@@ -117,3 +117,124 @@ xn  plate tn out vss   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9  as=2.9  p
 xp  plate tp out quiet sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ keeps Ron at the top of the swing, its junctions cost the virtual ground
 cpl plate vss 5.8f $ bottom plate to substrate
 .ends ctrim
+
+* ============================================================================
+* Drawn pair (layout/carray.tcl)
+* ============================================================================
+
+* The two arrays of one integrator as drawn: one cell, the halves
+* interdigitated by rows and each the other turned by 180 degrees. The
+* schematic holds what the layout holds and no wire load, so extraction
+* supplies the plate, track and switch parasitics. The carray subcircuit
+* above stays as the estimate that the filter's testbenches use.
+.param carray_drawn = 11.66
+
+.subckt carray_pair topp bottomp topm bottomm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0
++     vcm quiet vss
+xp topp bottomp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray_half
+xm topm bottomm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray_half
+.ends carray_pair
+
+* ---- one half of the pair -------------------------------------------------------
+* 64 MIM units drawn to carray_drawn, all top plates on top. Each trim group
+* is switched by one multi-finger transmission gate whose fingers add up to
+* the unit switches of carray (10/0.15 NMOS and 4/0.35 PMOS per unit), and
+* held by one long PMOS. The switches and holds sit under the fixed units of
+* the outer row, under a metal 2 shield on vss.
+.subckt carray_half top bottom tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss
+
+* fixed part, 33 units: 19 in the ring, 14 inside
+xf1   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf2   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf3   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf4   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf5   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf6   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf7   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf8   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf9   top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf10  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf11  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf12  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf13  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf14  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf15  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf16  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf17  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf18  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf19  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf20  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf21  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf22  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf23  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf24  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf25  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf26  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf27  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf28  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf29  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf30  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf31  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf32  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xf33  top bottom sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+
+* group 4, 16 units
+xg4u1   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u2   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u3   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u4   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u5   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u6   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u7   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u8   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u9   top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u10  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u11  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u12  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u13  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u14  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u15  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg4u16  top plate4 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+
+* group 3, 8 units
+xg3u1   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u2   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u3   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u4   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u5   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u6   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u7   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg3u8   top plate3 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+
+* group 2, 4 units
+xg2u1   top plate2 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg2u2   top plate2 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg2u3   top plate2 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg2u4   top plate2 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+
+* group 1, 2 units
+xg1u1   top plate1 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+xg1u2   top plate1 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+
+* group 0, 1 unit
+xg0u1   top plate0 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
+
+* switches, one per group and side of the gate
+xn4 plate4 tn4 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 $ 20 fingers of 8 um, Ron16 at slow
+xp4 plate4 tp4 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=64  l=0.35 $ 8 fingers of 8 um, Ron at the top of the swing
+xn3 plate3 tn3 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 $ 10 fingers of 8 um
+xp3 plate3 tp3 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 $ 4 fingers of 8 um
+xn2 plate2 tn2 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 $ 5 fingers of 8 um
+xp2 plate2 tp2 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 $ 2 fingers of 8 um
+xn1 plate1 tn1 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 $ 4 fingers of 5 um, shorter to fit its island
+xp1 plate1 tp1 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 $ one finger of 8 um
+xn0 plate0 tn0 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 $ 2 fingers of 5 um
+xp0 plate0 tp0 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 $ one finger of 4 um
+
+* holds, gate on tn so that each is on only while its group is out
+xh4 plate4 tn4 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 $ at least 5 Mohm at fast
+xh3 plate3 tn3 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+xh2 plate2 tn2 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+xh1 plate1 tn1 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+xh0 plate0 tn0 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+.ends carray_half
