@@ -127,7 +127,7 @@ cpl plate vss 5.8f $ bottom plate to substrate
 * schematic holds what the layout holds and no wire load, so extraction
 * supplies the plate, track and switch parasitics. The carray subcircuit
 * above stays as the estimate that the filter's testbenches use.
-.param carray_drawn = 11.66
+.param carray_drawn = 11.49
 
 .subckt carray_pair topp bottomp topm bottomm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0
 +     vcm quiet vss

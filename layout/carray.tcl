@@ -103,10 +103,12 @@ proc label_at {net layer x y} {
 # The unit is drawn here rather than by the kit generator. Its metal 4
 # contact covers only the middle of the MIM, so the top plate's edge stands
 # clear of the bottom plate's rim. The bottom plate runs on past the MIM on
-# one side, where its vias drop to the tracks beneath.
-set unit_side  11.66
+# one side, where its vias drop to the tracks beneath. Extraction adds about
+# 8 fF between the plates of each unit beside the MIM model, so the unit is
+# drawn 11.49 um square, which extracts as the 11.66 um unit of carray.
+set unit_side  11.49
 set top_inset  2.0
-set bottom_ext 0.7
+set bottom_ext 0.3
 set h          [expr {$unit_side / 2.0}]
 
 load carray_mim -silent
@@ -117,9 +119,10 @@ rect mimcc -$c -$c $c $c
 rect m4 [expr {-$c-0.005}] [expr {-$c-0.005}] [expr {$c+0.005}] [expr {$c+0.005}]
 load carray_pair
 
-# Unit pitch. Metal 3 of one unit keeps 1.34 from the MIM of the next
-# (capm.11), which sets the gaps between rows and columns.
-set px [expr {$unit_side + 2.3}]
+# Unit pitch. Metal 3 of one unit, with the via pads on its extension,
+# keeps 1.34 from the MIM of the next (capm.11), which sets the gaps
+# between rows and columns.
+set px [expr {$unit_side + 1.9}]
 set py [expr {$unit_side + 1.6}]
 set via_dx [expr {$h + 0.2 + $bottom_ext/2.0}]
 
@@ -131,16 +134,19 @@ set via_dx [expr {$h + 0.2 + $bottom_ext/2.0}]
 # half holds rows 1, 4, 5, 8 and 9 whole, columns 2, 4, 6 and 8 of row 0 and
 # columns 1, 3, 5, 7 and 9 of row 11; the other half fills the rest. Rows 0
 # and 11 and columns 0 and 10 are fixed units, so every trim unit sits
-# inside a ring of the pair's own fixed units. The trim groups (4 to 0) are
-# placed mirror-symmetric about column 5, and each group but the three
-# smallest has its centroid on the middle of the array; group 0 of the two
-# halves are neighbours at the centre.
+# inside a ring of the pair's own fixed units. Each trim group (4 to 0) is
+# mirror-symmetric about column 5 and keeps to as few rows as its centroid
+# allows, which keeps its plate tracks short. Groups 4 and 3 have their
+# centroids on the middle of the array; groups 2, 1 and 0 lie half a row
+# below it, and group 0 of the two halves are neighbours at the centre. The
+# inner fixed units sit at the ends of their rows, so no bottom track runs
+# under a trim unit and no plate track under more than the ring.
 set inner {
-    1 {F F F 4 3 4 F F F}
-    4 {4 2 3 4 2 4 3 2 4}
-    5 {4 3 1 4 0 4 1 3 4}
-    8 {4 F 3 4 2 4 3 F 4}
-    9 {4 F F F 3 F F F 4}
+    1 {F 4 4 4 4 4 4 4 F}
+    4 {F F 3 3 3 3 3 F F}
+    5 {F 2 2 1 0 1 2 2 F}
+    8 {F F F 3 3 3 F F F}
+    9 {4 4 4 4 4 4 4 4 4}
 }
 set full_rows {1 4 5 8 9}
 set x0 0.0
@@ -179,10 +185,10 @@ set dev(n3) [list n [nsw sw_n3 8 10] 8 10]
 set dev(n2) [list n [nsw sw_n2 8 5] 8 5]
 set dev(n1) [list n [nsw sw_n1 5 4] 5 4]
 set dev(n0) [list n [nsw sw_n0 5 2] 5 2]
-set dev(p4) [list p [psw sw_p4 8 8] 8 8]
-set dev(p3) [list p [psw sw_p3 8 4] 8 4]
-set dev(p2) [list p [psw sw_p2 8 2] 8 2]
-set dev(p1) [list p [psw sw_p1 8 1] 8 1]
+set dev(p4) [list p [psw sw_p4 6.4 10] 6.4 10]
+set dev(p3) [list p [psw sw_p3 6.4 5] 6.4 5]
+set dev(p2) [list p [psw sw_p2 4 4] 4 4]
+set dev(p1) [list p [psw sw_p1 4 2] 4 2]
 set dev(p0) [list p [psw sw_p0 4 1] 4 1]
 set hold [device sky130::sky130_fd_pr__pfet_01v8_lvt hold w 0.42 l 8 nf 1 guard 0 botc 0 viagate 0]
 load carray_pair
@@ -192,10 +198,14 @@ load carray_pair
 # ============================================================================
 
 # The switches and holds of a half lie under the fixed units of its row 0,
-# in islands covered by a metal 2 shield on vss. Inside an island only local
-# interconnect and metal 1 are used; every net leaves at the exit line below
-# the island and drops on metal 2 to its bus.
+# in islands covered by a metal 2 shield on vss. Each group's plate trunk
+# rises in the column gap between its NMOS island (left) and its PMOS and
+# hold island (right), and the plates reach it at the top of the islands.
+# Inside an island only local interconnect and metal 1 are used; every
+# other net leaves at the exit line below the island and drops on metal 2
+# to its bus.
 set exits {}
+set hops {}
 set island_top  4.7
 set exit_y      -6.8
 set shield_low  -6.3
@@ -206,48 +216,53 @@ proc exit_at {net x} {
     lappend exits [list $net $x]
 }
 
-# One switch: plate stripes (odd) up to a strap and a riser on the right,
-# bottom stripes (even) down to a strap, gate pads joined on local
-# interconnect and brought down on the left. Returns its right edge.
-proc switch_device {key g xl yt} {
+# Plate connection of a device at the side of its island, onto metal 2
+proc hop {net x y} {
+    global hops
+    via1 $x $y
+    lappend hops [list $net $x $y]
+}
+
+# One switch with its plate strap at y_pl: plate stripes (odd) up to the
+# strap, bottom stripes (even) down to a strap whose stub leaves at the
+# exit line, gate pads joined on local interconnect and brought down on the
+# left. Returns the strap's ends and the device's right edge.
+proc switch_device {key g xl y_pl} {
     global dev exit_y
     lassign $dev($key) kind cell w nf
     set pitch [expr {$kind eq "n" ? 0.48 : 0.64}]
     set dh [expr {$pitch*$nf/2.0 + 0.145}]
     set xc [expr {$xl + 0.5 + $dh}]
+    set s_top [expr {$y_pl - 0.7}]
+    set s_bot [expr {$s_top - $w}]
     if {$kind eq "n"} {
-        set yd [expr {$yt - 1.1 - $w/2.0}]
-        set s_top [expr {$yd + $w/2.0}]
-        set s_bot [expr {$yd - $w/2.0}]
-        set pads [list [expr {$yd + $w/2.0 + 0.275}] [expr {$yd - $w/2.0 - 0.275}]]
+        set yd [expr {$s_top - $w/2.0}]
+        set pads [list [expr {$s_top + 0.275}] [expr {$s_bot - 0.275}]]
         set gate tn$g
     } else {
-        set yd [expr {$yt - 1.2 - $w/2.0 + 0.18}]
-        set s_top [expr {$yd + $w/2.0 - 0.18}]
-        set s_bot [expr {$yd - $w/2.0 - 0.18}]
+        set yd [expr {$s_top - $w/2.0 + 0.18}]
         set pads [list [expr {$s_top + 0.32}]]
         set gate tp$g
     }
     place $cell $xc $yd
 
     # source and drain straps
-    set x_riser [expr {$xc + $dh + 0.5}]
-    set y_pl [expr {$s_top + 0.7}]
+    set x0s [expr {$xc - $pitch*$nf/2.0}]
     set y_bt [expr {$s_bot - 0.7}]
     for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$xc - $pitch*$nf/2.0 + $pitch*$k}]
+        set x [expr {$x0s + $pitch*$k}]
         if {$k % 2} {
             vwire m1 $x $s_top [expr {$y_pl + 0.2}] 0.23
         } else {
             vwire m1 $x [expr {$y_bt - 0.2}] $s_bot 0.23
         }
     }
-    set x_last_plate [expr {$xc - $pitch*$nf/2.0 + $pitch*($nf % 2 ? $nf : $nf - 1)}]
-    hwire m1 $y_pl [expr {$xc - $pitch*$nf/2.0 + $pitch - 0.115}] [expr {$x_riser + 0.15}] 0.4
-    vwire m1 $x_riser $exit_y [expr {$y_pl + 0.2}] 0.3
-    set x_last_bottom [expr {$xc - $pitch*$nf/2.0 + $pitch*($nf % 2 ? $nf - 1 : $nf)}]
-    hwire m1 $y_bt [expr {$xc - $pitch*$nf/2.0 - 0.115}] [expr {$x_last_bottom + 0.115}] 0.4
-    vwire m1 [expr {$xc - $pitch*$nf/2.0}] $exit_y $y_bt 0.3
+    set x_fp [expr {$x0s + $pitch}]
+    set x_lp [expr {$x0s + $pitch*($nf % 2 ? $nf : $nf - 1)}]
+    set x_lb [expr {$x0s + $pitch*($nf % 2 ? $nf - 1 : $nf)}]
+    hwire m1 $y_pl [expr {$x_fp - 0.115}] [expr {$x_lp + 0.115}] 0.4
+    hwire m1 $y_bt [expr {$x0s - 0.115}] [expr {$x_lb + 0.115}] 0.4
+    vwire m1 $x0s $exit_y $y_bt 0.3
 
     # gate pads and their line
     set x_gate [expr {$xc - $dh - 0.35}]
@@ -257,125 +272,163 @@ proc switch_device {key g xl yt} {
     frect locali [expr {$x_gate - 0.1}] $exit_y [expr {$x_gate + 0.1}] [expr {[lindex $pads 0] + 0.085}]
     li_via $x_gate $exit_y
 
-    exit_at plate$g $x_riser
-    exit_at bottom [expr {$xc - $pitch*$nf/2.0}]
+    exit_at bottom $x0s
     exit_at $gate $x_gate
-    return [expr {$x_riser + 0.15}]
+    return [list $x_fp $x_lp [expr {$xc + $dh + 0.15}]]
 }
 
-# Island of switches of one kind, with its tap strip on top and its shield
-proc switch_island {kind items xl} {
+proc device_width {key} {
+    global dev
+    lassign $dev($key) kind cell w nf
+    set pitch [expr {$kind eq "n" ? 0.48 : 0.64}]
+    expr {$pitch*$nf + 0.29 + 0.65}
+}
+
+# Level of the k-th plate connection from the gap, and the strap level of
+# an island with n connections
+proc level {y0 k} { expr {$y0 + 0.6*$k} }
+proc strap_level {n} { global island_top; expr {$island_top - 0.2 - 0.6*($n - 1)} }
+
+# NMOS island on the left of its gap. Items run from the far side to the
+# gap; the nearest plate joins at the strap level and each farther one a
+# level higher, over the devices between.
+proc n_island {items x_right} {
     global island_top shield_low exit_y
-    set yt [expr {$island_top - 0.8}]
-    set x_tail [expr {$xl + 0.3}]
-    set x $xl
-    if {$kind eq "p"} {
-        set x_quiet [expr {$xl + 0.9}]
-        set x [expr {$xl + 1.5}]
-    } else {
-        set x [expr {$xl + 0.8}]
-    }
+    set n [llength $items]
+    set y0 [strap_level $n]
+    set width 0.0
+    foreach item $items { set width [expr {$width + [device_width [lindex $item 0]] + 0.4}] }
+    set x [expr {$x_right - 0.3 - $width + 0.4}]
+    set xl [expr {$x - 1.4}]
+
+    # devices and their plates
+    set k [expr {$n - 1}]
     foreach item $items {
         lassign $item key g
-        set x [expr {[switch_device $key $g $x $yt] + 0.4}]
-    }
-    set xr [expr {$x - 0.4}]
-
-    # tap strip, shield and the shield's tail to vss
-    set tap [expr {$kind eq "n" ? "psc" : "nsc"}]
-    tap_strip $tap [expr {$xl + 0.6}] $xr [expr {$island_top - 0.5}] $island_top
-    if {$kind eq "p"} {
-        frect nwell [expr {$xl + 0.4}] [expr {$shield_low - 0.4}] [expr {$xr + 0.2}] [expr {$island_top + 0.2}]
-        vwire m1 $x_quiet $exit_y $island_top 0.3
-        exit_at quiet $x_quiet
-    } else {
-        for {set xv [expr {$xl + 1.2}]} {$xv < $xr - 0.3} {set xv [expr {$xv + 2.0}]} {
-            via1 $xv [expr {$island_top - 0.25}]
+        lassign [switch_device $key $g $x $y0] x_fp x_lp x_edge
+        set y [level $y0 $k]
+        if {$k > 0} {
+            vwire m1 $x_lp $y0 [expr {$y + 0.15}] 0.3
         }
+        hwire m1 $y $x_lp $x_right [expr {$k > 0 ? 0.3 : 0.4}]
+        hop plate$g $x_right $y
+        set x [expr {$x_edge + 0.4}]
+        incr k -1
     }
+
+    # tap strip down the far side, shield and its tail to vss
+    set xt [expr {$xl + 0.5}]
+    tap_strip psc $xt [expr {$xt + 0.5}] [expr {$shield_low + 0.3}] [expr {$island_top - 0.1}]
+    for {set y [expr {$shield_low + 0.8}]} {$y < $island_top - 0.3} {set y [expr {$y + 2.0}]} {
+        via1 [expr {$xt + 0.25}] $y
+    }
+    set xr [expr {$x_right - 0.5}]
     frect m2 $xl $shield_low $xr $island_top
+    set x_tail [expr {$xl + 0.15}]
     vwire m2 $x_tail $exit_y $shield_low 0.3
     via1 $x_tail $exit_y
     lappend ::exits [list vss $x_tail]
 }
 
-# Island of holds, each one standing on its end: vcm on its top end, the
-# plate on its bottom end and the gate down its right side
-proc hold_island {groups xl} {
-    global hold island_top shield_low exit_y
-    set x_tail [expr {$xl + 0.3}]
-    set x_quiet [expr {$xl + 1.0}]
-    set x_vcm [expr {$xl + 1.7}]
-    set yd [expr {$island_top - 0.8 - 0.7 - 4.26}]
-    set x [expr {$xl + 2.6}]
-    set tops {}
-    foreach g $groups {
+# PMOS and hold island on the right of its gap, in one n-well. The PMOS
+# switches come first from the gap, then the holds, each standing on its
+# end with its plate on the upper end, vcm on the lower end and its gate
+# down its right side.
+proc ph_island {pitems hitems x_left} {
+    global island_top shield_low exit_y hold
+    set n [expr {[llength $pitems] + [llength $hitems]}]
+    set y0 [strap_level $n]
+    set k 0
+    set x [expr {$x_left + 0.3}]
+    foreach item $pitems {
+        lassign $item key g
+        lassign [switch_device $key $g $x $y0] x_fp x_lp x_edge
+        set y [level $y0 $k]
+        if {$k > 0} {
+            vwire m1 $x_fp $y0 [expr {$y + 0.15}] 0.3
+        }
+        hwire m1 $y $x_left $x_fp [expr {$k > 0 ? 0.3 : 0.4}]
+        hop plate$g $x_left $y
+        set x [expr {$x_edge + 0.4}]
+        incr k
+    }
+
+    # holds, drawn on their ends so that each fits beside the switches
+    set yd [expr {$exit_y + 0.5 + 4.26}]
+    set x [expr {$x + 0.5}]
+    foreach g $hitems {
         place $hold $x $yd 90
-        # top end to the vcm bar, bottom end to the plate exit
-        vwire m1 [expr {$x - 0.18}] [expr {$yd + 4.03}] [expr {$yd + 4.9}] 0.3
+        set y [level $y0 $k]
+        vwire m1 [expr {$x - 0.18}] [expr {$yd + 4.03}] [expr {$y + 0.15}] 0.3
+        hwire m1 $y $x_left [expr {$x - 0.03}] 0.3
+        hop plate$g $x_left $y
         vwire m1 [expr {$x - 0.18}] $exit_y [expr {$yd - 4.03}] 0.3
-        exit_at plate$g [expr {$x - 0.18}]
-        # gate line down the right side and across to its exit
-        set x_gate [expr {$x + 0.85}]
-        frect locali [expr {$x + 0.265}] [expr {$yd - 4.8}] [expr {$x + 0.435}] [expr {$yd + 3.9}]
-        frect locali [expr {$x + 0.265}] [expr {$yd - 4.97}] [expr {$x_gate + 0.1}] [expr {$yd - 4.63}]
-        frect locali [expr {$x_gate - 0.1}] $exit_y [expr {$x_gate + 0.1}] [expr {$yd - 4.63}]
+        exit_at vcm [expr {$x - 0.18}]
+        set x_gate [expr {$x + 0.75}]
+        frect locali [expr {$x + 0.265}] [expr {$yd - 4.5}] [expr {$x + 0.435}] [expr {$yd + 3.9}]
+        frect locali [expr {$x + 0.265}] [expr {$yd - 4.67}] [expr {$x_gate + 0.1}] [expr {$yd - 4.33}]
+        frect locali [expr {$x_gate - 0.1}] $exit_y [expr {$x_gate + 0.1}] [expr {$yd - 4.33}]
         li_via $x_gate $exit_y
         exit_at tn$g $x_gate
-        set x [expr {$x + 1.9}]
+        set x [expr {$x + 1.5}]
+        incr k
     }
-    set xr [expr {$x - 1.9 + 1.2}]
-    hwire m1 [expr {$yd + 4.75}] $x_vcm [expr {$xr - 1.0}] 0.3
-    vwire m1 $x_vcm $exit_y [expr {$yd + 4.9}] 0.3
-    exit_at vcm $x_vcm
 
-    tap_strip nsc [expr {$xl + 0.6}] $xr [expr {$island_top - 0.5}] $island_top
-    vwire m1 $x_quiet $exit_y $island_top 0.3
-    exit_at quiet $x_quiet
-    frect nwell [expr {$xl + 0.4}] [expr {$yd - 4.7}] [expr {$xr + 0.2}] [expr {$island_top + 0.2}]
-    frect m2 $xl $shield_low $xr $island_top
+    # tap strip on the far side to quiet, n-well, shield and its tail
+    set xt [expr {$x - 0.3}]
+    tap_strip nsc $xt [expr {$xt + 0.5}] [expr {$shield_low + 0.3}] [expr {$island_top - 0.1}]
+    vwire m1 [expr {$xt + 0.25}] $exit_y [expr {$shield_low + 0.3}] 0.3
+    exit_at quiet [expr {$xt + 0.25}]
+    set xr [expr {$xt + 1.2}]
+    frect nwell [expr {$x_left + 0.15}] [expr {$shield_low - 0.4}] [expr {$xt + 0.7}] [expr {$island_top + 0.2}]
+    frect m2 [expr {$x_left + 0.5}] $shield_low $xr $island_top
+    set x_tail [expr {$xr - 0.15}]
     vwire m2 $x_tail $exit_y $shield_low 0.3
     via1 $x_tail $exit_y
     lappend ::exits [list vss $x_tail]
 }
 
 # ============================================================================
-# Bus lanes and trunks
+# Bus lane and trunks
 # ============================================================================
 
-# Below row 0 of each half: its own buses (bottom and plates) fed by the
-# trunks on its left, then the gate and supply buses fed by the bundle on
-# the left edge of the pair. Buses run left to right; each trunk turns into
-# its bus, the outermost trunk into the lowest bus.
-set lane_nets {bottom plate4 plate3 plate2 plate1 plate0 tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss}
-array set bus_width {bottom 0.8 plate4 0.6 plate3 0.5 plate2 0.4 plate1 0.4 plate0 0.4}
-set bus_y(bottom) [expr {-8.0}]
-set y [expr {$bus_y(bottom) - 0.4}]
+# Below row 0 of each half: its bottom bus, fed by the bottom trunk on its
+# left and the bottom line on its right, then the gate and supply buses fed
+# by the bundle on the left edge of the pair.
+set lane_nets {bottom tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss}
+set bus_width(bottom) 0.6
+set bus_y(bottom) -7.6
+set y [expr {$bus_y(bottom) - 0.3}]
 foreach net [lrange $lane_nets 1 end] {
-    set w [expr {[info exists bus_width($net)] ? $bus_width($net) : 0.3}]
-    set bus_y($net) [expr {$y - 0.3 - $w/2.0}]
-    set y [expr {$y - 0.3 - $w}]
-    if {![info exists bus_width($net)]} { set bus_width($net) 0.3 }
+    set bus_width($net) 0.23
+    set bus_y($net) [expr {$y - 0.27 - 0.115}]
+    set y [expr {$y - 0.5}]
 }
-set lane_bottom [expr {$y - 0.3}]
 
-# Trunks of a half on its left, the bottom trunk innermost
-set trunk_x0 [expr {$x0 - $h - 1.5}]
-set k 0
-foreach net $side_nets {
-    set trunk_x($net) [expr {$trunk_x0 - $k*1.0}]
-    incr k
-}
+# Plate trunks in the column gaps beside their islands. Groups 1 and 0
+# share the gap between columns 7 and 8.
+array set trunk_x [list \
+    plate4 [expr {[ux 1] + $h + 1.1}] \
+    plate3 [expr {[ux 3] + $h + 1.1}] \
+    plate2 [expr {[ux 5] + $h + 1.1}] \
+    plate1 [expr {[ux 7] + $h + 0.7}] \
+    plate0 [expr {[ux 7] + $h + 1.3}]]
+
+# Bottom trunk of a half on its left; outside it run the half's top trunk on
+# metal 4, the bottom line of the other half and the bundle of shared lines.
+set trunk_x(bottom) [expr {$x0 - $h - 1.5}]
+set top_trunk_x [expr {$trunk_x(bottom) - 1.3}]
+set far_x       [expr {$trunk_x(bottom) - 2.6}]
+set right_x     [expr {2.0*$cx - $far_x}]
 
 # Bundle of the shared lines on the left edge of the pair, in real
 # coordinates; the innermost line feeds the highest shared bus
-set shared_nets [lrange $lane_nets 6 end]
+set shared_nets [lrange $lane_nets 1 end]
 set k 0
 foreach net $shared_nets {
-    set bundle_x($net) [expr {$trunk_x(plate0) - 1.0 - $k*0.6}]
+    set bundle_x($net) [expr {$far_x - 0.9 - $k*0.5}]
     incr k
 }
-set top_trunk_x [expr {$trunk_x(plate0) - 1.5}]
 
 # ============================================================================
 # One half
@@ -383,9 +436,10 @@ set top_trunk_x [expr {$trunk_x(plate0) - 1.5}]
 
 proc draw_half {} {
     global h px py full_rows inner slot margin_track via_dx side_nets \
-        trunk_x bus_y bus_width shared_nets bundle_x top_trunk_x \
-        lane_nets exits frame cx top_inset
+        trunk_x bus_y bus_width shared_nets bundle_x top_trunk_x right_x \
+        lane_nets exits hops frame cx top_inset
     set exits {}
+    set hops {}
     set c_in [expr {$h - $top_inset}]
 
     # ---- units ----------------------------------------------------------------
@@ -426,20 +480,35 @@ proc draw_half {} {
 
     # ---- bottom plates --------------------------------------------------------------
     # Every unit drops from its bottom plate's extension to the track of its
-    # net under its row; tracks run left to their trunks.
-    array set reach {}
+    # net under its row. Plate tracks run to their group's trunk; a fixed
+    # unit runs to the nearer of the bottom trunk and the bottom line on the
+    # right.
     foreach r $full_rows {
+        array unset lo
+        array unset hi
         foreach u $units($r) {
             lassign $u c role
             set net [net_of $role]
-            set y [expr {[uy $r] + $slot($net)}]
-            via2 [expr {[ux $c] + $via_dx}] $y
-            set reach($r,$net) [expr {[ux $c] + $via_dx}]
+            set x [expr {[ux $c] + $via_dx}]
+            via2 $x [expr {[uy $r] + $slot($net)}]
+            if {$net eq "bottom"} {
+                set net [expr {$c > 5 ? "right" : "bottom"}]
+            }
+            if {![info exists lo($net)] || $x < $lo($net)} { set lo($net) $x }
+            if {![info exists hi($net)] || $x > $hi($net)} { set hi($net) $x }
         }
-        foreach key [array names reach $r,*] {
-            set net [lindex [split $key ,] 1]
+        foreach net [array names lo] {
+            if {$net eq "right"} {
+                set y [expr {[uy $r] + $slot(bottom)}]
+                hwire m2 $y [expr {$lo(right) - 0.14}] $right_x 0.4
+                via1 $right_x $y
+                lappend span(right) $y
+                continue
+            }
             set y [expr {[uy $r] + $slot($net)}]
-            hwire m2 $y $trunk_x($net) [expr {$reach($key) + 0.14}] 0.4
+            set x1 [expr {min($lo($net) - 0.14, $trunk_x($net))}]
+            set x2 [expr {max($hi($net) + 0.14, $trunk_x($net))}]
+            hwire m2 $y $x1 $x2 0.4
             via1 $trunk_x($net) $y
             lappend span($net) $y
         }
@@ -464,48 +533,50 @@ proc draw_half {} {
     }
 
     # ---- switch islands under row 0 -----------------------------------------------
-    set yc [uy 0]
-    proc_islands
-
-    # ---- buses, trunks and exits ----------------------------------------------------
-    foreach e [concat $exits [lmap x $drops {list bottom $x}]] {
-        lassign $e net x
-        if {![info exists lo($net)] || $x < $lo($net)} { set lo($net) $x }
-        if {![info exists hi($net)] || $x > $hi($net)} { set hi($net) $x }
-    }
-    foreach e $exits {
-        lassign $e net x
-        vwire m2 $x $bus_y($net) [expr {[uy 0] - 6.8}] 0.3
-        via1 $x $bus_y($net)
-    }
-    foreach net $side_nets {
-        set ys [lsort -real $span($net)]
-        vwire m1 $trunk_x($net) [expr {$bus_y($net) - $bus_width($net)/2.0}] [expr {[lindex $ys end] + 0.2}] \
-            $bus_width($net)
-        hwire m1 $bus_y($net) [expr {$trunk_x($net) - $bus_width($net)/2.0}] [expr {$hi($net) + 0.3}] \
-            $bus_width($net)
-    }
-    foreach net $shared_nets {
-        set xb [X $bundle_x($net)]
-        set x1 [expr {min($xb, $lo($net) - 0.3)}]
-        set x2 [expr {max($xb, $hi($net) + 0.3)}]
-        hwire m1 $bus_y($net) $x1 $x2 $bus_width($net)
-    }
-}
-
-# Islands in the frame of a half, under row 0
-proc proc_islands {} {
-    global exits exit_y
     set ::exit_y [expr {[uy 0] - 6.8}]
     set ::island_top [expr {[uy 0] + 4.7}]
     set ::shield_low [expr {[uy 0] - 6.3}]
-    switch_island n {{n4 4}} [expr {[ux 1] - 6.0}]
-    switch_island n {{n3 3} {n0 0}} [expr {[ux 2] - 5.3}]
-    switch_island n {{n2 2} {n1 1}} [expr {[ux 3] - 5.0}]
-    switch_island p {{p4 4} {p1 1}} [expr {[ux 4] - 5.6}]
-    switch_island p {{p3 3} {p2 2} {p0 0}} [expr {[ux 5] - 5.7}]
-    hold_island {4 3 2} [expr {[ux 6] - 4.5}]
-    hold_island {1 0} [expr {[ux 7] - 4.0}]
+    n_island {{n4 4}} [expr {[ux 1] + $h + 0.5}]
+    ph_island {{p4 4}} {4} [expr {[ux 2] - $h - 0.2}]
+    n_island {{n3 3}} [expr {[ux 3] + $h + 0.5}]
+    ph_island {{p3 3}} {3} [expr {[ux 4] - $h - 0.2}]
+    n_island {{n2 2}} [expr {[ux 5] + $h + 0.5}]
+    ph_island {{p2 2}} {2} [expr {[ux 6] - $h - 0.2}]
+    n_island {{n1 1} {n0 0}} [expr {[ux 7] + $h + 0.15}]
+    ph_island {{p0 0} {p1 1}} {0 1} [expr {[ux 8] - $h - 0.15}]
+
+    # ---- plate trunks ------------------------------------------------------------------
+    foreach e $hops {
+        lassign $e net x y
+        hwire m2 $y [expr {min($x, $trunk_x($net)) - 0.16}] [expr {max($x, $trunk_x($net)) + 0.16}] 0.26
+        via1 $trunk_x($net) $y
+        lappend span($net) $y
+    }
+    foreach net [lrange $side_nets 1 end] {
+        set ys [lsort -real $span($net)]
+        vwire m1 $trunk_x($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
+    }
+
+    # ---- bottom trunk, bottom line, buses and exits --------------------------------------
+    set ys [lsort -real $span(bottom)]
+    vwire m1 $trunk_x(bottom) [expr {$bus_y(bottom) - 0.3}] [expr {[lindex $ys end] + 0.2}] 0.6
+    set ys [lsort -real $span(right)]
+    vwire m1 $right_x [expr {$bus_y(bottom) - 0.3}] [expr {[lindex $ys end] + 0.2}] 0.6
+    hwire m1 $bus_y(bottom) [expr {$trunk_x(bottom) - 0.3}] [expr {$right_x + 0.3}] 0.6
+
+    foreach e $exits {
+        lassign $e net x
+        if {![info exists xlo($net)] || $x < $xlo($net)} { set xlo($net) $x }
+        if {![info exists xhi($net)] || $x > $xhi($net)} { set xhi($net) $x }
+        vwire m2 $x $bus_y($net) [expr {[uy 0] - 6.8}] 0.3
+        via1 $x $bus_y($net)
+    }
+    foreach net $shared_nets {
+        set xb [X $bundle_x($net)]
+        set x1 [expr {min($xb, $xlo($net) - 0.3)}]
+        set x2 [expr {max($xb, $xhi($net) + 0.3)}]
+        hwire m1 $bus_y($net) $x1 $x2 $bus_width($net)
+    }
 }
 
 # ============================================================================
