@@ -2,9 +2,10 @@ carray_pair: drawn array pair against the schematic array, code by code
 * ============================================================================
 * carray_pair.sp   drawn pair against the schematic array
 * ============================================================================
-* Both halves of the pair and one schematic array sit on the same gate lines
-* with every end at the OTA output's DC level. The feedback capacitance of
-* an array is the current into its top for a volt on its bottom; the
+* Both halves of the pair sit on ideal gate lines with every end at the OTA
+* output's DC level. The feedback capacitance of a half is the current into
+* its top for a volt on its bottom. At code 0 the schematic array's is 48 of
+* its units, so each half is held to 48 lone units of carray_unit. The
 * capacitance added to a node is what that node shows beyond its units in,
 * with the other end at ac ground, as in the carray testbench.
 
@@ -34,13 +35,12 @@ vtopm  topm    level dc 0 ac 0
 vbotm  bottomm level dc 0 ac 0
 xpair  topp bottomp topm bottomm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet 0 carray_pair
 
-vtopr  topr    level dc 0 ac 0
-vbotr  bottomr level dc 0 ac 0
-xref   topr bottomr tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet 0 carray
-
-* lone unit of the schematic array for the unit capacitance of the corner
+* Lone unit of the schematic array for the unit capacitance of the corner.
+* Its side is carray_unit of ip/carray.spice, which an extracted pair does
+* not bring along.
+.param lone_unit = 11.66
 vunit  unit level dc 0 ac 1
-xunit  unit level sky130_fd_pr__cap_mim_m3_1 w={carray_unit} l={carray_unit}
+xunit  unit level sky130_fd_pr__cap_mim_m3_1 w={lone_unit} l={lone_unit}
 
 .control
 op
@@ -58,7 +58,6 @@ alter vunit acmag=0
 * run starts a plot of its own, so the figures are kept as lists.
 set list_p = ( )
 set list_m = ( )
-set list_r = ( )
 foreach k -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let n = 15 - ($k)
   foreach g 0 1 2 3 4
@@ -69,14 +68,10 @@ foreach k -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
     alter vtp{$g} dc = $&off
   end
   alter vbotp acmag=1
-  alter vbotr acmag=1
   ac lin 1 400k 400k
   let cp = imag(i(vtopp))/(2*pi*400e3)
-  let cr = imag(i(vtopr))/(2*pi*400e3)
   set list_p = ( $list_p $&cp )
-  set list_r = ( $list_r $&cr )
   alter vbotp acmag=0
-  alter vbotr acmag=0
   alter vbotm acmag=1
   ac lin 1 400k 400k
   let cm = imag(i(vtopm))/(2*pi*400e3)
@@ -85,11 +80,10 @@ foreach k -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7
 end
 compose cfb_p values $list_p
 compose cfb_m values $list_m
-compose cfb_r values $list_r
 
 * Centre code against the schematic array, and the halves against each other
-let centre_p_pct = 100*(cfb_p[16]/cfb_r[16] - 1)
-let centre_m_pct = 100*(cfb_m[16]/cfb_r[16] - 1)
+let centre_p_pct = 100*(cfb_p[16]/(48*$c_unit) - 1)
+let centre_m_pct = 100*(cfb_m[16]/(48*$c_unit) - 1)
 let centre_pct = centre_p_pct
 if abs(centre_m_pct) > abs(centre_p_pct)
   let centre_pct = centre_m_pct
@@ -102,25 +96,19 @@ echo "centre_pct = $&centre_pct"
 echo "pm_ratio_pct = $&pm_ratio_pct"
 echo "cfb_centre_pf = $&cfb_centre_pf"
 
-* Steps of the p half and of the schematic array against their mean step
+* Steps of the p half against its mean step, and the top step
 let step_p = cfb_p[0,30] - cfb_p[1,31]
-let step_r = cfb_r[0,30] - cfb_r[1,31]
 let dnl_p = step_p/mean(step_p) - 1
-let dnl_r = step_r/mean(step_r) - 1
 let dnl_max = vecmax(abs(dnl_p))
-let dnl_ref = vecmax(abs(dnl_r))
 let step_top_pct = 100*(cfb_p[30]/cfb_p[31] - 1)
 echo "dnl_max_lsb = $&dnl_max"
-echo "dnl_ref_lsb = $&dnl_ref"
 echo "step_top_pct = $&step_top_pct"
 
 * ---- added capacitance at -16, 0 and +15 -----------------------------------------
 * Read at 400 kHz and 10 MHz on each virtual ground (kind 1) and each output
-* (kind 2) of the pair, and on the schematic array (kinds 3 and 4).
+* (kind 2) of the pair.
 set vg_worst = -1
 set out_worst = -1
-set vg_ref = -1
-set out_ref = -1
 foreach case 1 2 3
   if $case = 1
     set code = p15
@@ -147,18 +135,12 @@ foreach case 1 2 3
     let g = g + 1
   end
   foreach freq 400k 10meg
-    foreach kind 1 2 3 4
+    foreach kind 1 2
       if $kind = 1
         set sources = ( vtopp vtopm )
       end
       if $kind = 2
         set sources = ( vbotp vbotm )
-      end
-      if $kind = 3
-        set sources = ( vtopr )
-      end
-      if $kind = 4
-        set sources = ( vbotr )
       end
       foreach source $sources
         alter $source acmag=1
@@ -176,23 +158,11 @@ foreach case 1 2 3
             set out_worst = "$&added"
           end
         end
-        if $kind = 3
-          if added > $vg_ref
-            set vg_ref = "$&added"
-          end
-        end
-        if $kind = 4
-          if added > $out_ref
-            set out_ref = "$&added"
-          end
-        end
       end
     end
   end
 end
 echo "vg_added_pf = $vg_worst"
 echo "out_added_pf = $out_worst"
-echo "vg_added_ref_pf = $vg_ref"
-echo "out_added_ref_pf = $out_ref"
 .endc
 .end

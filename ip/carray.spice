@@ -126,7 +126,13 @@ cpl plate vss 5.8f $ bottom plate to substrate
 * interdigitated by rows and each the other turned by 180 degrees. The
 * schematic holds what the layout holds and no wire load, so extraction
 * supplies the plate, track and switch parasitics. The carray subcircuit
-* above stays as the estimate that the filter's testbenches use.
+* above stays as the estimate that the filter's testbenches use, and the
+* filter can take the pair in place of two of them with the same nets.
+*
+* Extraction finds about 8 fF between the plates of each unit beside the
+* MIM model, so the drawn unit is 11.49 um square, which with it matches
+* the 11.66 um unit of carray within 0.6 % at every corner (carray_pair
+* testbench).
 .param carray_drawn = 11.49
 
 .subckt carray_pair topp bottomp topm bottomm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0
@@ -219,22 +225,22 @@ xg1u2   top plate1 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
 * group 0, 1 unit
 xg0u1   top plate0 sky130_fd_pr__cap_mim_m3_1 w={carray_drawn} l={carray_drawn}
 
-* switches, one per group and side of the gate
-xn4 plate4 tn4 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 $ 20 fingers of 8 um, Ron16 at slow
-xp4 plate4 tp4 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=64  l=0.35 $ 8 fingers of 8 um, Ron at the top of the swing
-xn3 plate3 tn3 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 $ 10 fingers of 8 um
-xp3 plate3 tp3 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 $ 4 fingers of 8 um
-xn2 plate2 tn2 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 $ 5 fingers of 8 um
-xp2 plate2 tp2 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 $ 2 fingers of 8 um
-xn1 plate1 tn1 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 $ 4 fingers of 5 um, shorter to fit its island
-xp1 plate1 tp1 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 $ one finger of 8 um
-xn0 plate0 tn0 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 $ 2 fingers of 5 um
-xp0 plate0 tp0 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 $ one finger of 4 um
+* switches, one per group and side of the gate; junctions as drawn
+xn4 plate4 tn4 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 ad=26.40 as=28.72 pd=166.60 ps=183.18 $ 16 units of 10 um as 20 fingers of 8 um, one island
+xp4 plate4 tp4 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=64  l=0.35 ad=9.280 as=11.14 pd=66.90  ps=80.28  $ 16 units of 4 um as 10 fingers of 6.4 um, beside its hold
+xn3 plate3 tn3 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=80  l=0.15 ad=13.20 as=15.52 pd=83.30  ps=99.88  $ 10 fingers of 8 um
+xp3 plate3 tp3 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=32  l=0.35 ad=5.568 as=5.568 pd=40.14  ps=40.14  $ 5 fingers of 6.4 um
+xn2 plate2 tn2 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 ad=7.760 as=7.760 pd=49.94  ps=49.94  $ 5 fingers of 8 um
+xp2 plate2 tp2 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=2.320 as=3.480 pd=17.16  ps=25.74  $ 4 fingers of 4 um
+xn1 plate1 tn1 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 ad=3.300 as=4.750 pd=21.32  ps=31.90  $ 4 fingers of 5 um, two switches share the island
+xp1 plate1 tp1 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=1.160 as=2.320 pd=8.58   ps=17.16  $ 2 fingers of 4 um
+xn0 plate0 tn0 bottom vss   sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 ad=1.650 as=3.100 pd=10.66  ps=21.24  $ 2 fingers of 5 um
+xp0 plate0 tp0 bottom quiet sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.160 as=1.160 pd=8.58   ps=8.58   $ one finger
 
-* holds, gate on tn so that each is on only while its group is out
-xh4 plate4 tn4 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 $ at least 5 Mohm at fast
-xh3 plate3 tn3 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-xh2 plate2 tn2 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-xh1 plate1 tn1 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
-xh0 plate0 tn0 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+* holds, each on only while its group is out, drawn standing on its end
+xh4 plate4 tn4 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ at least 5 Mohm at fast
+xh3 plate3 tn3 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2 plate2 tn2 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1 plate1 tn1 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh0 plate0 tn0 vcm quiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends carray_half

@@ -216,17 +216,26 @@ proc exit_at {net x} {
     lappend exits [list $net $x]
 }
 
-# Plate connection of a device at the side of its island, onto metal 2
+# Plate connection of a device at the side of its island, recorded for the
+# trunk that it joins
 proc hop {net x y} {
     global hops
-    via1 $x $y
     lappend hops [list $net $x $y]
 }
 
+# Two cuts side by side where a track lands on a wide trunk
+proc via1_pair {x y} {
+    frect m1 [expr {$x-0.29}] [expr {$y-0.16}] [expr {$x+0.29}] [expr {$y+0.16}]
+    frect m2 [expr {$x-0.32}] [expr {$y-0.13}] [expr {$x+0.32}] [expr {$y+0.13}]
+    frect via1 [expr {$x-0.29}] [expr {$y-0.13}] [expr {$x+0.29}] [expr {$y+0.13}]
+}
+
 # One switch with its plate strap at y_pl: plate stripes (odd) up to the
-# strap, bottom stripes (even) down to a strap whose stub leaves at the
+# strap, bottom stripes (even) down to a strap whose stubs leave at the
 # exit line, gate pads joined on local interconnect and brought down on the
-# left. Returns the strap's ends and the device's right edge.
+# left. The bottom leaves at every fourth NMOS and every second PMOS stripe,
+# which keeps the vias out of the switch's resistance. Returns the strap's
+# ends and the device's right edge.
 proc switch_device {key g xl y_pl} {
     global dev exit_y
     lassign $dev($key) kind cell w nf
@@ -262,6 +271,12 @@ proc switch_device {key g xl y_pl} {
     set x_lb [expr {$x0s + $pitch*($nf % 2 ? $nf - 1 : $nf)}]
     hwire m1 $y_pl [expr {$x_fp - 0.115}] [expr {$x_lp + 0.115}] 0.4
     hwire m1 $y_bt [expr {$x0s - 0.115}] [expr {$x_lb + 0.115}] 0.4
+    set step [expr {$kind eq "n" ? 4 : 2}]
+    for {set k $step} {$k <= $nf} {incr k $step} {
+        set x [expr {$x0s + $pitch*$k}]
+        vwire m1 $x $exit_y $y_bt 0.3
+        exit_at bottom $x
+    }
     vwire m1 $x0s $exit_y $y_bt 0.3
 
     # gate pads and their line
@@ -406,7 +421,8 @@ foreach net [lrange $lane_nets 1 end] {
 }
 
 # Plate trunks in the column gaps beside their islands. Groups 1 and 0
-# share the gap between columns 7 and 8.
+# share the gap between columns 7 and 8, where the narrow trunks carry the
+# current of three units at most.
 array set trunk_x [list \
     plate4 [expr {[ux 1] + $h + 1.1}] \
     plate3 [expr {[ux 3] + $h + 1.1}] \
@@ -500,16 +516,20 @@ proc draw_half {} {
         foreach net [array names lo] {
             if {$net eq "right"} {
                 set y [expr {[uy $r] + $slot(bottom)}]
-                hwire m2 $y [expr {$lo(right) - 0.14}] $right_x 0.4
-                via1 $right_x $y
+                hwire m2 $y [expr {$lo(right) - 0.14}] [expr {$right_x + 0.32}] 0.4
+                via1_pair $right_x $y
                 lappend span(right) $y
                 continue
             }
             set y [expr {[uy $r] + $slot($net)}]
-            set x1 [expr {min($lo($net) - 0.14, $trunk_x($net))}]
-            set x2 [expr {max($hi($net) + 0.14, $trunk_x($net))}]
+            set x1 [expr {min($lo($net) - 0.14, $trunk_x($net) - 0.32)}]
+            set x2 [expr {max($hi($net) + 0.14, $trunk_x($net) + 0.32)}]
             hwire m2 $y $x1 $x2 0.4
-            via1 $trunk_x($net) $y
+            if {$net in {plate1 plate0}} {
+                via1 $trunk_x($net) $y
+            } else {
+                via1_pair $trunk_x($net) $y
+            }
             lappend span($net) $y
         }
     }
@@ -517,8 +537,8 @@ proc draw_half {} {
     foreach u $units(11) {
         via2 [expr {[ux [lindex $u 0]] + $via_dx}] $y
     }
-    hwire m2 $y $trunk_x(bottom) [expr {[ux 9] + $via_dx + 0.14}] 0.4
-    via1 $trunk_x(bottom) $y
+    hwire m2 $y [expr {$trunk_x(bottom) - 0.32}] [expr {[ux 9] + $via_dx + 0.14}] 0.4
+    via1_pair $trunk_x(bottom) $y
     lappend span(bottom) $y
 
     # Row 0 units drop straight to the bottom bus
@@ -546,15 +566,30 @@ proc draw_half {} {
     ph_island {{p0 0} {p1 1}} {0 1} [expr {[ux 8] - $h - 0.15}]
 
     # ---- plate trunks ------------------------------------------------------------------
+    # A plate joins its trunk on metal 1, or over metal 2 where the other
+    # trunk of a shared gap lies between.
     foreach e $hops {
         lassign $e net x y
-        hwire m2 $y [expr {min($x, $trunk_x($net)) - 0.16}] [expr {max($x, $trunk_x($net)) + 0.16}] 0.26
-        via1 $trunk_x($net) $y
+        set xt $trunk_x($net)
+        set crossed 0
+        foreach other [lrange $side_nets 1 end] {
+            if {$other eq $net} { continue }
+            set xo $trunk_x($other)
+            if {($xo - $x)*($xo - $xt) < 0} { set crossed 1 }
+        }
+        if {$crossed} {
+            via1 $x $y
+            hwire m2 $y [expr {min($x, $xt) - 0.16}] [expr {max($x, $xt) + 0.16}] 0.26
+            via1 $xt $y
+        } else {
+            hwire m1 $y [expr {min($x, $xt) - 0.13}] [expr {max($x, $xt) + 0.13}] 0.4
+        }
         lappend span($net) $y
     }
     foreach net [lrange $side_nets 1 end] {
         set ys [lsort -real $span($net)]
-        vwire m1 $trunk_x($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
+        set w [expr {$net in {plate1 plate0} ? 0.3 : 0.6}]
+        vwire m1 $trunk_x($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] $w
     }
 
     # ---- bottom trunk, bottom line, buses and exits --------------------------------------
