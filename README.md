@@ -318,6 +318,62 @@ hollow.
 
 ![OTA core layout](doc/figures/ota_layout.png)
 
+### 4.1 Capacitor array pair
+
+The two arrays of one integrator (C1p with C1m, or C2p with C2m) are drawn
+as one cell, carray_pair, by layout/carray.tcl. `make layout-carray` writes
+build/layout/carray_pair.gds, and `make signoff-carray`, which `make test`
+runs, judges it with signoff/carray.toml at tt, slow and fast. Its
+schematic in ip/carray.spice holds what is drawn. The carray subcircuit beside it stays as the estimate
+that the filter's testbenches use, and the filter can take the pair in
+place of two arrays on the same nets (ports topp, bottomp, topm, bottomm,
+tn4 to tn0, tp4 to tp0, vcm, quiet, vss).
+
+The 128 units stand in twelve rows of eleven columns with empty corners.
+The halves are interdigitated by rows, the m half being the p half turned
+by 180 degrees, and the outer rows and columns are fixed units, so every
+trim unit sits inside a ring of the pair's own fixed units. Each trim group
+is mirror-symmetric about the middle column and keeps to as few rows as its
+centroid allows. Groups 4 and 3 have their centroids on the centre of the
+array, and groups 2 to 0 lie half a row below it. Each group is switched by
+one multi-finger transmission gate and held by one standing 0.42/8 PMOS,
+whose widths add up to the unit switches of carray. They lie under the
+fixed units of the outer row of their half, in islands under a metal 2
+shield on vss, on both sides of the group's plate trunk. The units are drawn
+11.49 µm square with their metal 4 contact inset, so that with the fringe
+that extraction adds they equal the 11.66 µm unit of carray
+(doc/failures/mim-fringe.rst).
+
+The following table gives the figures of the carray_pair testbench from
+`signoff run signoff/carray.toml` on the extracted pair (capacitance only).
+The centre is the feedback capacitance of each half at code 0 against 48
+units of carray, and the added capacitance is the worst of k = −16, 0 and
++15 at 400 kHz and 10 MHz, as in the carray testbench.
+
+| Figure                                   | tt     | slow   | fast   | Limit    | Unit |
+|------------------------------------------|--------|--------|--------|----------|------|
+| pair_centre, code 0 against 48 units     | +0.15  | −0.17  | +0.56  | ±1       | %    |
+| pair_vg_load, added to a virtual ground  | 0.516  | 0.496  | 0.561  | 0.7      | pF   |
+| pair_out_load, added to an output        | 1.280  | 1.168  | 1.478  | 2        | pF   |
+| p half against m half at code 0          | 0.000  | 0.000  | 0.000  |          | %    |
+| worst code step against the mean step    | 0.053  | 0.048  | 0.060  |          | LSB  |
+| area                                     | 27,827 |        |        |          | µm²  |
+| wiring capacitance, total                | 2,945  |        |        |          | fF   |
+
+Magic's DRC, the kit's KLayout deck and netgen's LVS are clean, and the
+planted fault tests/faults/carray_hold_gate.patch (the holds' gates on the
+tp lines) fails LVS. The sign-off extracts no wire resistance. Extracted
+with resistance (parasitics = "rc") outside the sign-off, the same layout
+put about 62 Ω more in series with the 16-unit group between the ports at
+slow, beside the Ron16 of 974 Ω that the carray testbench reads there on the
+schematic against 1.2 kΩ.
+
+The picture below was rendered from build/layout/carray_pair.gds by
+`make carray-figure` (scripts/plot_layout.py). The MIM plates are drawn
+hollow.
+
+![Capacitor array pair layout](doc/figures/carray_layout.png)
+
 ## 5 Use
 
 Two commands do all the set-up on a fresh machine. The first runs the filter
