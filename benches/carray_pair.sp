@@ -10,8 +10,9 @@ carray_pair: drawn array pair against the schematic array, code by code
 * with the other end at ac ground, as in the carray testbench.
 
 * ---- supplies and stand-ins -----------------------------------------------------
-* The quiet rail sits within 10 mV of vdd and vcm near 0.47 V at every
-* corner, which moves no capacitance here, so both are ideal.
+* The quiet rail sits within 10 mV of vdd and vcm between 0.42 V and
+* 0.52 V, which moves no capacitance here, so both are ideal. The ends sit
+* 30 mV below vcm, at the OTA output's DC level.
 vsup  vdd   0 {vdd}
 vqt   quiet 0 {vdd}
 vvcm  vcm   0 0.47
