@@ -14,6 +14,8 @@ export TMPDIR   ?= /tmp
 
 .PHONY: all deps ctrl logic layout layout-figure layout-rbank layout-figure-rbank demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-rbank signoff-crossings gmid clean
 
+.PHONY: all deps ctrl logic layout layout-figure layout-carray carray-figure signoff-carray demo sim corners crossings results datasheet unit test signoff signoff-ota signoff-crossings gmid clean
+
 all: ctrl
 
 # ---- Python packages that the scripts import ---------------------------------
@@ -38,8 +40,6 @@ flow:
 # ---- OTA core layout ------------------------------------------------------------
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OTA_GDS   ?= build/layout/ota.gds
-
-layout: $(OTA_GDS)
 
 $(OTA_GDS): layout/ota.tcl
 	mkdir -p $(dir $@)
@@ -90,6 +90,30 @@ signoff-bias: layout-bias
 	signoff run signoff/bias.toml 2>&1 | tee build/signoff_bias.log
 	@tail -n 1 build/signoff_bias.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "bias sign-off verdict is not PASS" >&2; exit 1; }
+
+# ---- capacitor array pair layout --------------------------------------------------
+CARRAY_GDS ?= build/layout/carray_pair.gds
+
+layout-carray: $(CARRAY_GDS)
+
+$(CARRAY_GDS): layout/carray.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	CARRAY_GDS=$@ $(MAGIC) layout/carray.tcl > $(dir $@)carray_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)carray_magic.log >&2; exit 1; }
+
+carray-figure: $(CARRAY_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(CARRAY_GDS) doc/figures/carray_layout.png
+
+# ---- every drawn leaf -------------------------------------------------------------
+layout: $(OTA_GDS) $(RBANK_GDS) $(BIAS_GDS) $(CARRAY_GDS)
+
+# The drawn pair has no open items, so only PASS is accepted
+signoff-carray: layout-carray
+	mkdir -p build
+	signoff run signoff/carray.toml 2>&1 | tee build/signoff_carray.log
+	@tail -n 1 build/signoff_carray.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "carray sign-off verdict is not PASS" >&2; exit 1; }
 
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl layout
@@ -187,7 +211,7 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-test: unit signoff signoff-ota signoff-rbank signoff-bias signoff-crossings
+test: unit signoff signoff-ota signoff-rbank signoff-bias signoff-carray signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.
