@@ -19,14 +19,14 @@ xgate full full_b t4 t3 t2 t1 t0 gate_n gate_p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 t
 * ---- the eight banks of the filter ---------------------------------------------------
 * Both bank ends sit at 0.49 V, the trip level at tt.
 vtrip trip 0 dc 0.49
-xb1 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb2 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb3 trip trip gate_n gate_p quiet 0 rbank lunit=180
-xb4 trip trip gate_n gate_p quiet 0 rbank lunit=180
-xb5 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb6 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb7 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb8 trip trip gate_n gate_p quiet 0 rbank lunit=254
+xb1 trip trip gate_n gate_p quiet 0 rbank_r
+xb2 trip trip gate_n gate_p quiet 0 rbank_r
+xb3 trip trip gate_n gate_p quiet 0 rbank_q
+xb4 trip trip gate_n gate_p quiet 0 rbank_q
+xb5 trip trip gate_n gate_p quiet 0 rbank_r
+xb6 trip trip gate_n gate_p quiet 0 rbank_r
+xb7 trip trip gate_n gate_p quiet 0 rbank_r
+xb8 trip trip gate_n gate_p quiet 0 rbank_r
 
 .control
 op

@@ -5,7 +5,9 @@
 * RQ is set from the fitted Q of the transistor run, not from 0.707 R. The
 * OTAs' finite gain lifts Q by about 5 % in full mode and 1 % in low-power
 * mode, so the full-mode units are shortened to 168 um and the low-power unit
-* keeps its 0.707 ratio through rq_lptrim.
+* keeps its 0.707 ratio through rq_lptrim. The drawn banks (rbank_r for R1,
+* R2 and R3, rbank_q for RQ) fix these lengths in their cells, and the
+* parameters serve the testbenches that build a bank of their own.
 .param lp_trim   = 0.995
 .param rq_unit   = 168
 .param rq_lptrim = 1.06
@@ -33,27 +35,25 @@ xgate full full_b t4 t3 t2 t1 t0 gate_n gate_p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 t
 
 * Every bank trims its always-on low-power unit by lp_trim, which sets the
 * low-power cutoff against full mode and keeps every gain ratio, since all
-* banks carry it.
+* banks carry it. Each integrator's two arrays are one drawn pair.
 
 * OTA1
 xota1 x1p x1m o1p o1m vbp cmo1 cmi1 vdd vss ota
-xr1p  inp x1m gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
-xr1m  inm x1p gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
-xrqp  y1p x1m gate_n gate_p quiet vss rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
-xrqm  y1m x1p gate_n gate_p quiet vss rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
-xc1p  x1m y1p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray
-xc1m  x1p y1m tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray
+xr1p  inp x1m gate_n gate_p quiet vss rbank_r
+xr1m  inm x1p gate_n gate_p quiet vss rbank_r
+xrqp  y1p x1m gate_n gate_p quiet vss rbank_q
+xrqm  y1m x1p gate_n gate_p quiet vss rbank_q
+xc1   x1m y1p x1p y1m tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray_pair
 
 * OTA2
 xota2 x2p x2m o2p o2m vbp cmo2 cmi2 vdd vss ota
-xr2p  y1p x2m gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
-xr2m  y1m x2p gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
-xc2p  x2m outp tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray
-xc2m  x2p outm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray
+xr2p  y1p x2m gate_n gate_p quiet vss rbank_r
+xr2m  y1m x2p gate_n gate_p quiet vss rbank_r
+xc2   x2m outp x2p outm tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 vcm quiet vss carray_pair
 
 * outer loop, crossed
-xr3p  outp x1p gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
-xr3m  outm x1m gate_n gate_p quiet vss rbank lunit=254 lpscale={lp_trim}
+xr3p  outp x1p gate_n gate_p quiet vss rbank_r
+xr3m  outm x1m gate_n gate_p quiet vss rbank_r
 
 * wire load estimate
 cx1p x1p vss 30f

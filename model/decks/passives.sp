@@ -22,28 +22,28 @@ ehold hold 0 vcm 0 1
 * name  a end           b end         gates and rail              kind
 va_r1p  a_r1p hold dc 0 ac 1
 vb_r1p  b_r1p hold dc 0 ac 0
-xr1p    a_r1p b_r1p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr1p    a_r1p b_r1p gate_n gate_p quiet 0 rbank_r
 va_r1m  a_r1m hold dc 0 ac 1
 vb_r1m  b_r1m hold dc 0 ac 0
-xr1m    a_r1m b_r1m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr1m    a_r1m b_r1m gate_n gate_p quiet 0 rbank_r
 va_rqp  a_rqp hold dc 0 ac 1
 vb_rqp  b_rqp hold dc 0 ac 0
-xrqp    a_rqp b_rqp gate_n gate_p quiet 0 rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
+xrqp    a_rqp b_rqp gate_n gate_p quiet 0 rbank_q
 va_rqm  a_rqm hold dc 0 ac 1
 vb_rqm  b_rqm hold dc 0 ac 0
-xrqm    a_rqm b_rqm gate_n gate_p quiet 0 rbank lunit={rq_unit} lpscale={lp_trim*rq_lptrim}
+xrqm    a_rqm b_rqm gate_n gate_p quiet 0 rbank_q
 va_r2p  a_r2p hold dc 0 ac 1
 vb_r2p  b_r2p hold dc 0 ac 0
-xr2p    a_r2p b_r2p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr2p    a_r2p b_r2p gate_n gate_p quiet 0 rbank_r
 va_r2m  a_r2m hold dc 0 ac 1
 vb_r2m  b_r2m hold dc 0 ac 0
-xr2m    a_r2m b_r2m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr2m    a_r2m b_r2m gate_n gate_p quiet 0 rbank_r
 va_r3p  a_r3p hold dc 0 ac 1
 vb_r3p  b_r3p hold dc 0 ac 0
-xr3p    a_r3p b_r3p gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr3p    a_r3p b_r3p gate_n gate_p quiet 0 rbank_r
 va_r3m  a_r3m hold dc 0 ac 1
 vb_r3m  b_r3m hold dc 0 ac 0
-xr3m    a_r3m b_r3m gate_n gate_p quiet 0 rbank lunit=254 lpscale={lp_trim}
+xr3m    a_r3m b_r3m gate_n gate_p quiet 0 rbank_r
 
 * ---- one capacitor array ------------------------------------------------------------
 * The bottom plate is driven and the top held, as at an OTA output and its
