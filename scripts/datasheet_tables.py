@@ -3,8 +3,8 @@
 # datasheet_tables.py   per-corner results tables of the datasheet
 # ----------------------------------------------------------------------------
 """Writes the results tables of doc/datasheet.rst between its generated
-markers, from the values of two sign-off runs (extracted OTA core and
-schematic OTA) and the model bench's own figures in the extracted run, and
+markers, from the values of two sign-off runs (extracted leaves and
+their schematics) and the model bench's own figures in the extracted run, and
 the table of trimmed figures from the trim bench of the extracted run and of
 the crossings run, which it also prints in Markdown for the README."""
 import argparse

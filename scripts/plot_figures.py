@@ -23,7 +23,7 @@ COLOURS     = {"full": "tab:blue", "lp": "tab:orange"}
 LINES       = {"tt": "-", "slow": "--", "fast": ":"}
 SIZE        = (6, 4)
 DPI         = 100
-SOURCE      = "extracted OTA core"
+SOURCE      = "extracted leaves"
 EDGE_S      = 2e-6          # tedge of the startup testbench
 
 

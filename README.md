@@ -253,7 +253,16 @@ core at each code (`make trim-figure`). The grey band is ±2 %.
 
 ![Cutoff against trim code](doc/figures/trim_codes.png)
 
-## 4 OTA core layout
+## 4 Layout
+
+Every analog leaf except gatedrive is drawn by a short Magic script of its
+own, which places the kit's device cells on a fixed track plan with no
+general router. `make layout` writes every drawn cell into build/layout/, and
+signoff/biquad.toml lists each with its layout, so every row of the filter
+simulates their capacitance-only extraction. Each cell is signed off alone
+by a configuration of its own, with a row on that block.
+
+### 4.1 OTA core
 
 The OTA core is drawn by layout/ota.tcl, a Magic script that places the kit's
 own device cells and wires them on a fixed track plan. `make layout` writes
@@ -318,7 +327,7 @@ hollow.
 
 ![OTA core layout](doc/figures/ota_layout.png)
 
-### 4.1 Resistor banks
+### 4.2 Resistor banks
 
 The banks are drawn by layout/rbank.tcl as two cells of one unit length
 each, rbank_r for R1, R2 and R3 and rbank_q for RQ, with the low-power
@@ -326,7 +335,8 @@ unit's length fixed in each. `make layout-rbank` writes
 build/layout/rbank_r.gds and build/layout/rbank_q.gds, and
 `make signoff-rbank` judges both with signoff/rbank.toml at tt, slow and
 fast. Their schematics stand beside the parameterised rbank in
-ip/rbank.spice, which the top level still uses.
+ip/rbank.spice, which the top level uses no longer and the bank, gatedrive
+diagnostic and model block testbenches keep for banks of their own.
 
 Each unit is four res_high_po segments in series, and the 16 segments are
 interleaved 1234 4321 1234 4321, so every unit has the same centroid. A
@@ -386,13 +396,11 @@ The picture below was rendered from build/layout/rbank_r.gds by
 
 ![rbank_r layout](doc/figures/rbank_r_layout.png)
 
-### 4.2 Bias
+### 4.3 Bias
 
 The bias cell is drawn by layout/bias.tcl in the same manner. `make
 layout-bias` writes build/layout/bias.gds, and `make signoff-bias` judges it
-with signoff/bias.toml at tt, slow and fast. The cell is not yet listed with
-its layout in signoff/biquad.toml, so the filter rows still simulate the
-bias schematic.
+with signoff/bias.toml at tt, slow and fast.
 
 Every 24/2 NMOS unit is built from two 12/2 halves in one array of three
 rows, which holds the β-multiplier's pair, the four legs, the follower sink
@@ -458,16 +466,18 @@ drawn hollow.
 
 ![Bias cell layout](doc/figures/bias_layout.png)
 
-### 4.3 Capacitor array pair
+### 4.4 Capacitor array pair
 
 The two arrays of one integrator (C1p with C1m, or C2p with C2m) are drawn
 as one cell, carray_pair, by layout/carray.tcl. `make layout-carray` writes
 build/layout/carray_pair.gds, and `make signoff-carray`, which `make test`
 runs, judges it with signoff/carray.toml at tt, slow and fast. Its
-schematic in ip/carray.spice holds what is drawn. The carray subcircuit beside it stays as the estimate
-that the filter's testbenches use, and the filter can take the pair in
-place of two arrays on the same nets (ports topp, bottomp, topm, bottomm,
-tn4 to tn0, tp4 to tp0, vcm, quiet, vss).
+schematic in ip/carray.spice holds what is drawn, and the top level places
+one pair for each integrator (ports topp, bottomp, topm, bottomm, tn4 to
+tn0, tp4 to tp0, vcm, quiet, vss). The carray subcircuit beside it, one
+array of 11.66 µm units with estimated wire loads, stays for the carray and
+model block testbenches, so the rows trim_ron16 and trim_hold read the
+schematic array.
 
 The 128 units stand in twelve rows of eleven columns with empty corners.
 The halves are interdigitated by rows, the m half being the p half turned
