@@ -18,12 +18,13 @@ res_high_po sets the OTA current and the common-mode level, so the OTA
 transconductance tracks the filter's resistors.
 
 The IP is delivered as SPICE netlists (ip/), the control logic as
-SystemVerilog (rtl/ctrl.sv), the OTA core as a Magic layout script
-(layout/ota.tcl) and a Python model of the filter (model/). The OTA core is
-the only drawn block, and every figure marked extracted comes from its
-capacitance-only extraction in both filter positions, with the other blocks
-(banks, capacitor arrays, bias, gatedrive and the control cells) as
-schematics with estimated wire loads.
+SystemVerilog (rtl/ctrl.sv), the drawn leaves as Magic layout scripts
+(layout/ota.tcl, rbank.tcl, bias.tcl and carray.tcl) and a Python model of
+the filter (model/). The OTA core, the two bank cells, the bias and the
+capacitor array pair are drawn, and every figure marked extracted comes from
+their capacitance-only extraction in every filter position, with gatedrive,
+the control cells and the wires between the blocks as schematics with
+estimated wire loads.
 
 2 Block diagram
 ---------------
@@ -489,24 +490,24 @@ likely cause. The offset is not trimmed and has no limit. Table 5.2 gives
 the worst output offset of the 20 samples at each corner from the mismatch
 testbench.
 
-The OTA area is that of the drawn core, from ``signoff run
-signoff/ota.toml``. The other blocks are not drawn, so the IP's area is an
-estimate made by hand from their device and well sizes, as the following
-table lists.
+The areas of the drawn leaves are those that their own sign-off runs print
+(``make signoff-ota``, ``signoff-rbank``, ``signoff-bias`` and
+``signoff-carray``). gatedrive and the top level are not drawn yet, so their
+figures are estimates made by hand, as the following table lists.
 
 ==================  =========  =====================================================
 Part                Area, µm²  Basis
 ==================  =========  =====================================================
 two OTAs            59,090     drawn core, 29,545 µm² each
-four C arrays       35,320     64 units of 11.66 µm × 11.66 µm each, bare MIM, with
-                               the trim switches and holds under the plates
-eight banks         19,300     per bank: 1,400 µm² of resistor at 1.4 µm pitch, wells
-                               of 365 µm² and 650 µm² with the switches
-bias                11,000     ten 30 µm × 30 µm MIM units, about 2,000 µm² of devices
-gatedrive           6,500      reservoir of 6,000 µm², rail resistors and drivers
+two array pairs     55,654     drawn pair, 27,827 µm² each, switches under the MIM
+eight banks         26,490     drawn, six rbank_r of 3,436 µm², two rbank_q of
+                               2,937 µm²
+bias                12,912     drawn cell
+gatedrive           6,500      estimate: reservoir of 6,000 µm², rail resistors and
+                               drivers
 ctrl                2,500      the flow's die, 50 µm × 50 µm
-routing             40,110     30 % of the sum above
-total               173,820    about 0.17 mm²
+routing and ring    32,630     estimate: 20 % of the sum above
+total               195,780    about 0.20 mm², against the budget of 0.2 mm²
 ==================  =========  =====================================================
 
 8 Typical curves

@@ -417,11 +417,15 @@ signoff/crossings.toml``, worst over the corners named.
    * - RV10
      - The drawn arrays with a dummy ring exceed the 0.2 mm² area budget.
      - Low
-     - Each pair of arrays is to be ringed by its own fixed units, with the
-       trim switches and the reservoir under the MIM. Measured when the
-       arrays are drawn.
-     - the macro's area from signoff, once drawn
-     - not drawn yet
+     - Each pair of arrays is ringed by its own fixed units, with the trim
+       switches and their holds under the MIM behind a metal 2 shield on
+       vss (layout/carray.tcl).
+     - area of signoff/carray.toml; the macro's area from signoff, once
+       the macro is drawn
+     - 27,827 µm² per drawn pair, 55,654 µm² for both, against about
+       60,000 µm² for arrays inside a dummy ring. Projected macro
+       0.196 mm² with gatedrive estimated at 6,500 µm² and 20 % added for
+       routing and the ring (datasheet section 7), against 0.2 mm².
 
 The untrimmed array is built from the same unit as its trim groups, so
 k = 0 holds 48 units at every capacitor corner. The kit's MIM has an edge
