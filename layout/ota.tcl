@@ -105,6 +105,9 @@ proc device {args} {
 # a lone-device operating point at ss and 0 C, a 6 um NMOS finger carried 7 %
 # less current per width than a 72 um one at the same bias, and a 10 um PMOS
 # finger 8 % more than a 100 um one.
+# ip/ota.spice lists every finger of these cells with its own junction
+# areas, so a change of finger width here must be made there too. Its units
+# still differ from the bias block's single devices by about 3 %.
 
 # NMOS half units in one finger, 14/2 for the first stage and 12/2 elsewhere
 set nfirst [device sky130::sky130_fd_pr__nfet_01v8_lvt nfirst w 14 l 2 nf 1 guard 0 botc 0]
