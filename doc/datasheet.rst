@@ -480,14 +480,15 @@ the trim was designed for, which no corner or crossing in table 6.1 needs.
 
 The supply current at tt is the idd row of table 5.1. The power-down current
 in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
-transient, before the enable edge. The extracted core draws 26 µA more than
-the schematic in full mode (1061.2 µA against 1035.2 µA at tt). Its NMOS
-fingers of 12 µm and 14 µm and PMOS fingers of 25 µm are simulated apart,
-where the schematic has single wide devices. A lone-device check at ss found
-narrow fingers off by several percent of current per width, which is the
-likely cause. The offset is not trimmed and has no limit. Table 5.2 gives
-the worst output offset of the 20 samples at each corner from the mismatch
-testbench.
+transient, before the enable edge. The schematic rows of table 5.1 were run
+while ip/ota.spice gave each device group as one wide device, and they read
+26 µA less than the extracted core in full mode (1035.2 µA against 1061.2 µA
+at tt). The OTA schematic now lists every finger that the layout draws, and
+the idd testbench on it reads 1061.2 µA in full mode and 294.8 µA in
+low-power mode at tt, the extracted figures. The load units drawn in fingers
+of 25 µm carry 2.8 % more current than single devices of 100 µm at the same
+bias. The offset is not trimmed and has no limit. Table 5.2 gives the worst
+output offset of the 20 samples at each corner from the mismatch testbench.
 
 The OTA area is that of the drawn core, from ``signoff run
 signoff/ota.toml``. The other blocks are not drawn, so the IP's area is an

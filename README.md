@@ -135,14 +135,18 @@ stand in signoff/pending, which .ci/run prints.
 | model_psrr_full | at least 40 | dB | 69.8 at tt sample 3 | 68.59 at tt sample 4 |
 | model_psrr_lp | at least 40 | dB | 72.48 at tt sample 4 | 71.25 at tt sample 4 |
 
-The extracted core draws 26 µA more in full mode than the schematic
-(1061.2 µA against 1035.2 µA at tt). Its 14 µm and 12 µm NMOS fingers and
-25 µm PMOS fingers are simulated apart, where the schematic has single wide
-devices, and a lone-device check at ss found narrow fingers off by several
-percent of current per width, which is the likely cause. The trim rows run
-at the code that their testbench finds or at the end codes (section 3.2),
-and every other row with the trim pins low. The following table gives
-figures of the same extracted run that have no limit.
+The schematic column was run while ip/ota.spice gave each device group as
+one wide device, and it then read 26 µA less in full mode than the extracted
+core (1035.2 µA against 1061.2 µA at tt). The OTA schematic now lists every
+finger, unit and dummy that layout/ota.tcl draws, and the idd testbench on
+it reads the extracted figures, 1061.2 µA in full mode and 294.8 µA in
+low-power mode at tt (`signoff sim signoff/biquad.toml idd --corner tt
+--schematic`). A 100/0.5 load unit drawn in four fingers of 25 µm carries
+2.8 % more current than one 100 µm device at the same bias
+(doc/failures/ota-fingers.rst). The trim rows run at the code that their
+testbench finds or at the end codes (section 3.2), and every other row with
+the trim pins low. The following table gives figures of the same extracted
+run that have no limit.
 
 | Figure                                   | tt     | slow   | fast   | Unit  |
 |------------------------------------------|--------|--------|--------|-------|
@@ -288,15 +292,25 @@ of three, one column over the resistors and two over the arrays, on either
 side of a channel of metal 3 trunks. The outer column reaches the trunks
 through the gaps between the rows. The ports are labelled on the trunks.
 
-The following table gives the OTA testbench's GBW at each corner from
-`signoff sim signoff/ota.toml ota --corner CORNER` on the extracted layout
-(capacitance only), and with `--schematic` for comparison. The area and the
-total wiring capacitance are from `signoff run signoff/ota.toml`.
+ip/ota.spice gives every device as it is drawn, one instance per finger with
+the junction areas of its own strips, together with the dummies and the
+resistor segments, so LVS matches it device for device. Each drawn unit is
+compared with one single device at the OTA's bias by `signoff sim
+scripts/fingers.toml fingers --schematic`, which lies outside signoff/, so
+CI never runs it (doc/failures/ota-fingers.rst). The following table gives
+the OTA testbench's GBW and full-mode current at each corner from `signoff
+sim signoff/ota.toml ota --corner CORNER` on the extracted layout
+(capacitance only), and with `--schematic` for comparison. The schematic and
+the extraction now share their operating point, so the currents agree and
+the GBW differs by the wiring alone. The area and the total wiring
+capacitance are from `signoff run signoff/ota.toml`.
 
 | Figure                      | tt     | slow   | fast   | Unit |
 |-----------------------------|--------|--------|--------|------|
 | ota_gbw_full_mhz, extracted | 19.58  | 18.33  | 20.60  | MHz  |
-| ota_gbw_full_mhz, schematic | 20.62  | 19.34  | 21.69  | MHz  |
+| ota_gbw_full_mhz, schematic | 20.57  | 19.16  | 21.77  | MHz  |
+| ota_idd_full_ua, extracted  | 439.5  | 429.5  | 455.0  | µA   |
+| ota_idd_full_ua, schematic  | 439.5  | 429.5  | 455.0  | µA   |
 | area                        | 29545  |        |        | µm²  |
 | wiring capacitance, total   | 4923   |        |        | fF   |
 
