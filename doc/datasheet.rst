@@ -551,6 +551,18 @@ The OTA core layout was rendered from build/layout/ota.gds by
 
 .. image:: figures/ota_layout.png
 
+The drawn leaves below were rendered from their GDS in build/layout/ by
+``make layout-figure-rbank`` (rbank_r, 3,436 µm²), ``make layout-bias-figure``
+(bias, 12,912 µm²) and ``make carray-figure`` (carray_pair, 27,827 µm²). The
+OTA core takes 29,545 µm² and rbank_q 2,937 µm². Each area is that of the
+cell's own sign-off run. The MIM plates are drawn hollow.
+
+.. image:: figures/rbank_r_layout.png
+
+.. image:: figures/bias_layout.png
+
+.. image:: figures/carray_layout.png
+
 9 Behavioural model
 -------------------
 
