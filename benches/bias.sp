@@ -83,23 +83,26 @@ vfixd  fixe  fixd 0
 ffix   0     fixg vfixd 1
 ikick  0     fixg pulse(0 1u 0.1u 0.1u 0.1u 1u 1)
 
+* ---- reference current readout -----------------------------------------------------
+* The drawn bias is simulated from its extraction, whose devices carry
+* layout names, so the reference current is read from the voltage on rref.
+* A resistor of xrref's size takes the same voltage and its current is read.
+erref  rrefs 0    xbias.rref 0 1
+vrref  rrefs rrefr 0
+xrrefr rrefr 0    0        sky130_fd_pr__res_high_po   w=0.69 l=20.4
+
 * ---- run -------------------------------------------------------------------------
 * Settled values are window means of a transient resampled on a 20 ns grid,
 * so index = time / 20 ns.
 .control
-save vdd vbp vcm start xbias.pgate xbias.rref xbias.rep
-save vibias#branch viunit#branch vfixd#branch
-save @m.xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbias.xmsin.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbias.xmsup2.msky130_fd_pr__pfet_01v8_lvt[id]
+save vdd vbp vcm start xbias.pgate xbias.rref xbias.rep xbias.kick
+save vibias#branch viunit#branch vfixd#branch vrref#branch
 tran 20n 175u 0 50n
 linearize
 let step   = 20n
 let npts   = length(time)
-let iref   = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref   = vrref#branch
 let iset   = vfixd#branch
-let iinj   = @m.xbias.xmsin.msky130_fd_pr__nfet_01v8_lvt[id]
-let ipull  = abs(@m.xbias.xmsup2.msky130_fd_pr__pfet_01v8_lvt[id])
 let iunit  = viunit#branch
 let idd    = vibias#branch
 let vsink  = v(xbias.pgate) - v(xbias.rref)
@@ -194,8 +197,7 @@ let vcm_full_v         = mean(v(vcm)[full1,full2])
 let dvcm               = mean(v(vcm)[step1,step2]) - vcm_full_v
 let vcm_rout_full_kohm = 15*dvcm/(0.05 - dvcm)
 let idd_bias_full_ua   = 1e6*mean(idd[full1,full2])
-let i_inject_full_na   = 1e9*mean(iinj[full1,full2])
-let i_startup_full_na  = 1e9*mean(ipull[full1,full2])
+let kick_full_mv       = 1e3*mean(v(xbias.kick)[full1,full2])
 echo "iset_ua = $&iset_ua"
 echo "iref_full_ua = $&iref_full_ua"
 echo "iref_ratio_full = $&iref_ratio_full"
@@ -208,8 +210,7 @@ echo "vres_full_mv = $&vres_full_mv"
 echo "vcm_full_v = $&vcm_full_v"
 echo "vcm_rout_full_kohm = $&vcm_rout_full_kohm"
 echo "idd_bias_full_ua = $&idd_bias_full_ua"
-echo "i_inject_full_na = $&i_inject_full_na"
-echo "i_startup_full_na = $&i_startup_full_na"
+echo "kick_full_mv = $&kick_full_mv"
 
 * low-power mode
 let iref_lp_ua         = 1e6*mean(iref[lp3,lp4])
@@ -255,7 +256,7 @@ alter @vfullb[pwl]  = [ 0 0 2m 0 ]
 tran 0.2u 1.05m 0 0.2u
 linearize
 let npts  = length(time)
-let iref  = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref  = vrref#branch
 let iset  = vfixd#branch
 let miss  = abs(iref - iset) - 0.1*abs(iset)
 let vtop  = v(start)[0]
