@@ -51,6 +51,27 @@ $(OTA_GDS): layout/ota.tcl
 layout-figure: $(OTA_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(OTA_GDS) doc/figures/ota_layout.png
 
+# ---- quiet rail and gate drivers layout ------------------------------------------
+GATEDRIVE_GDS ?= build/layout/gatedrive.gds
+
+.PHONY: layout-gatedrive layout-gatedrive-figure signoff-gatedrive
+layout-gatedrive: $(GATEDRIVE_GDS)
+
+$(GATEDRIVE_GDS): layout/gatedrive.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	GATEDRIVE_GDS=$@ $(MAGIC) layout/gatedrive.tcl > $(dir $@)gatedrive_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)gatedrive_magic.log >&2; exit 1; }
+
+layout-gatedrive-figure: $(GATEDRIVE_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(GATEDRIVE_GDS) doc/figures/gatedrive_layout.png
+
+signoff-gatedrive: layout-gatedrive
+	mkdir -p build
+	signoff run signoff/gatedrive.toml 2>&1 | tee build/signoff_gatedrive.log
+	@tail -n 1 build/signoff_gatedrive.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "gatedrive sign-off verdict is not PASS" >&2; exit 1; }
+
 # ---- main job: the filter at tt in both modes ---------------------------------
 demo: deps ctrl layout
 	signoff sim $(CONFIG) ac --corner tt

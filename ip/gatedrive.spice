@@ -15,11 +15,17 @@ xrf2 rail1 rail2 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xrf3 rail2 rail3 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xrf4 rail3 quiet vss sky130_fd_pr__res_high_po w=0.35 l=160
 
+* The folds are drawn as parallel strips at 0.83 um pitch, with one dummy
+* strip outside each end fold, both of its ends on vss.
+xrd1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=160 $ dummy strips keep both end folds' etch equal to the inner ones
+xrd2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=160
+
 * ---- reservoir ---------------------------------------------------------------
 * Thin-oxide NMOS in inversion, about 50 pF in 6000 um2. It holds the rail to
 * a dip of 75 mV or less when the gate_n line charges, and it may sit under the MIM
 * arrays if a metal 2 shield on vss lies between them, to keep the capacitor
-* bottom plates' signal off the rail.
+* bottom plates' signal off the rail. Each device is one 20/20 finger of a
+* row of eight or seven, sources and drains shared and on vss.
 xcf1  vss quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcf2  vss quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcf3  vss quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -39,7 +45,8 @@ xcf15 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 * ---- line drivers ------------------------------------------------------------
 * Inverters on the quiet rail, each fed from the opposite ctrl output. A line
 * is held through one on device in either state, to the reservoir when high
-* and to vss when low, so the off switches stay held hard.
+* and to vss when low, so the off switches stay held hard. Every device is one
+* finger, with the PMOS in one n-well on quiet.
 xpn gate_n full_b quiet quiet sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 0.35 um, because at 0.15 um the off PMOS leaks 17 nA and drops the rail 10 mV at fast
 xnn gate_n full_b vss   vss   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp gate_p full   quiet quiet sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,19 +76,4 @@ xpp0 tp0 t0  quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  
 xnp0 tp0 t0  vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpn0 tn0 tp0 quiet quiet sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xnn0 tn0 tp0 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ---- wire load estimate ------------------------------------------------------
-cwn gate_n vss 50f
-cwp gate_p vss 50f
-cwq quiet  vss 20f
-cwt4 tn4 vss 40f
-cwt3 tn3 vss 30f
-cwt2 tn2 vss 20f
-cwt1 tn1 vss 20f
-cwt0 tn0 vss 20f
-cwp4 tp4 vss 40f
-cwp3 tp3 vss 30f
-cwp2 tp2 vss 20f
-cwp1 tp1 vss 20f
-cwp0 tp0 vss 20f
 .ends gatedrive
