@@ -318,6 +318,64 @@ hollow.
 
 ![OTA core layout](doc/figures/ota_layout.png)
 
+### 4.1 Quiet rail and gate drivers
+
+The gatedrive cell is drawn by layout/gatedrive.tcl (`make layout-gatedrive`,
+build/layout/gatedrive.gds) and signed off alone by signoff/gatedrive.toml
+(`make signoff-gatedrive`). Two rows of 20/20 reservoir fingers, eight and
+seven, fill most of it. Above them the rail resistor runs as six straight
+strips of res_high_po at 0.83 µm pitch, the four folds in series between two
+dummy strips on vss. The twelve inverters stand in one row of columns at
+1.9 µm pitch beside the shorter reservoir row, the NMOS on a substrate tap
+and the PMOS in one n-well on quiet. The logic and line ports are labelled
+on metal 3 at the top edge, quiet on its metal 3 trunk, vdd on metal 2 at
+the right edge and vss on the tap ring.
+
+The drawn devices are listed in the following table.
+
+| Devices                     | W/L, µm    | Fingers                     |
+|-----------------------------|------------|-----------------------------|
+| reservoir                   | 20/20      | 8 and 7                     |
+| rail resistor               | 0.35/160   | 4 folds and 2 dummy strips  |
+| bank line inverters         | 4/0.35 and 2/0.15 | 1 each               |
+| trim line inverters         | 1/0.35 and 0.5/0.35 | 1 each             |
+
+The rail testbench (benches/rail.sp) drives the cell from inputs at vdd, so
+that they carry the ripple as the control cells' outputs do, with the trim
+pins low. The filter's eight banks and four capacitor arrays load its lines,
+with every signal node at 0.49 V. The row is the ripple on quiet over vdd at
+100 kHz in the worse mode, at most −20 dB, which keeps the rail's pole
+within about twice its 4.6 kHz design value. The testbench also prints the
+pole, the rest level below vdd, and the dip and line edges when the mode
+steps from low power to full. The following table gives the figures of
+`signoff run signoff/gatedrive.toml` on the extracted cell (capacitance
+only), and the row from `signoff sim signoff/gatedrive.toml rail --corner
+CORNER --schematic` for comparison.
+
+| Figure                          | tt     | slow   | fast   | Unit |
+|---------------------------------|--------|--------|--------|------|
+| rail_ripple_100k_db, extracted  | −26.74 | −27.39 | −25.93 | dB   |
+| rail_ripple_100k_db, schematic  | −26.70 | −27.36 | −25.89 | dB   |
+| rail pole, worse mode           | 4.60   | 4.26   | 5.05   | kHz  |
+| rest below vdd                  | 0.141  | 0.140  | 0.185  | mV   |
+| dip at the mode step            | 52.3   | 47.0   | 62.2   | mV   |
+| gate_n rise, 10 % to 90 %       | 108.8  | 319.1  | 47.6   | ns   |
+| gate_p fall, 90 % to 10 %       | 12.4   | 16.9   | 10.7   | ns   |
+| area                            | 9667   |        |        | µm²  |
+| wiring capacitance, total       | 241    |        |        | fF   |
+
+Magic's DRC, the kit's KLayout deck and netgen's LVS are clean. The rail
+rests up to 0.19 mV below vdd rather than within the 0.1 mV first planned,
+because of the leakage that the four arrays draw from quiet. The cell takes
+9,667 µm² against the 6,500 µm² of the area estimate in doc/datasheet.rst,
+because the reservoir is drawn in the cell itself. In the macro it may sit
+under the arrays with a metal 2 shield on vss.
+
+The picture below was rendered from build/layout/gatedrive.gds by
+`make layout-gatedrive-figure` (scripts/plot_layout.py).
+
+![Quiet rail and gate driver layout](doc/figures/gatedrive_layout.png)
+
 ## 5 Use
 
 Two commands do all the set-up on a fresh machine. The first runs the filter
