@@ -19,12 +19,11 @@ transconductance tracks the filter's resistors.
 
 The IP is delivered as SPICE netlists (ip/), the control logic as
 SystemVerilog (rtl/ctrl.sv), the drawn leaves as Magic layout scripts
-(layout/ota.tcl, rbank.tcl, bias.tcl and carray.tcl) and a Python model of
-the filter (model/). The OTA core, the two bank cells, the bias and the
-capacitor array pair are drawn, and every figure marked extracted comes from
-their capacitance-only extraction in every filter position, with gatedrive,
-the control cells and the wires between the blocks as schematics with
-estimated wire loads.
+(layout/ota.tcl, rbank.tcl, bias.tcl, carray.tcl and gatedrive.tcl) and a
+Python model of the filter (model/). Every analog leaf is drawn, and every
+figure marked extracted comes from their capacitance-only extraction in
+every filter position, with the control cells and the wires between the
+blocks as schematics with estimated wire loads.
 
 2 Block diagram
 ---------------
@@ -492,9 +491,11 @@ bias. The offset is not trimmed and has no limit. Table 5.2 gives the worst
 output offset of the 20 samples at each corner from the mismatch testbench.
 
 The areas of the drawn leaves are those that their own sign-off runs print
-(``make signoff-ota``, ``signoff-rbank``, ``signoff-bias`` and
-``signoff-carray``). gatedrive and the top level are not drawn yet, so their
-figures are estimates made by hand, as the following table lists.
+(``make signoff-ota``, ``signoff-rbank``, ``signoff-bias``,
+``signoff-carray`` and ``signoff-gatedrive``). The top level is not drawn
+yet, so its routing is an estimate, as the following table lists. The
+reservoir of gatedrive (about 6,000 µm²) may move under the arrays behind a
+metal 2 shield on vss, which would leave the macro near 0.19 mm².
 
 ==================  =========  =====================================================
 Part                Area, µm²  Basis
@@ -504,11 +505,10 @@ two array pairs     55,654     drawn pair, 27,827 µm² each, switches under the
 eight banks         26,490     drawn, six rbank_r of 3,436 µm², two rbank_q of
                                2,937 µm²
 bias                12,912     drawn cell
-gatedrive           6,500      estimate: reservoir of 6,000 µm², rail resistors and
-                               drivers
+gatedrive           9,668      drawn, with the reservoir inside the cell
 ctrl                2,500      the flow's die, 50 µm × 50 µm
-routing and ring    32,630     estimate: 20 % of the sum above
-total               195,780    about 0.20 mm², against the budget of 0.2 mm²
+routing and ring    33,260     estimate: 20 % of the sum above
+total               199,570    about 0.20 mm², against the budget of 0.2 mm²
 ==================  =========  =====================================================
 
 8 Typical curves
@@ -553,7 +553,8 @@ The OTA core layout was rendered from build/layout/ota.gds by
 
 The drawn leaves below were rendered from their GDS in build/layout/ by
 ``make layout-figure-rbank`` (rbank_r, 3,436 µm²), ``make layout-bias-figure``
-(bias, 12,912 µm²) and ``make carray-figure`` (carray_pair, 27,827 µm²). The
+(bias, 12,912 µm²), ``make carray-figure`` (carray_pair, 27,827 µm²) and
+``make layout-gatedrive-figure`` (gatedrive, 9,668 µm²). The
 OTA core takes 29,545 µm² and rbank_q 2,937 µm². Each area is that of the
 cell's own sign-off run. The MIM plates are drawn hollow.
 
@@ -562,6 +563,8 @@ cell's own sign-off run. The MIM plates are drawn hollow.
 .. image:: figures/bias_layout.png
 
 .. image:: figures/carray_layout.png
+
+.. image:: figures/gatedrive_layout.png
 
 9 Behavioural model
 -------------------

@@ -424,8 +424,10 @@ signoff/crossings.toml``, worst over the corners named.
        the macro is drawn
      - 27,827 µm² per drawn pair, 55,654 µm² for both, against about
        60,000 µm² for arrays inside a dummy ring. Projected macro
-       0.196 mm² with gatedrive estimated at 6,500 µm² and 20 % added for
-       routing and the ring (datasheet section 7), against 0.2 mm².
+       0.1996 mm² from the drawn leaves (163,814 µm²), ctrl's 2,500 µm² and
+       20 % added for routing and the ring (datasheet section 7), against
+       0.2 mm²; about 0.19 mm² with the gatedrive reservoir under the
+       arrays.
 
 The untrimmed array is built from the same unit as its trim groups, so
 k = 0 holds 48 units at every capacitor corner. The kit's MIM has an edge
