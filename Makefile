@@ -105,8 +105,29 @@ $(CARRAY_GDS): layout/carray.tcl
 carray-figure: $(CARRAY_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $(CARRAY_GDS) doc/figures/carray_layout.png
 
+# ---- quiet rail and gate drivers layout ------------------------------------------
+GATEDRIVE_GDS ?= build/layout/gatedrive.gds
+
+.PHONY: layout-gatedrive layout-gatedrive-figure signoff-gatedrive
+layout-gatedrive: $(GATEDRIVE_GDS)
+
+$(GATEDRIVE_GDS): layout/gatedrive.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	GATEDRIVE_GDS=$@ $(MAGIC) layout/gatedrive.tcl > $(dir $@)gatedrive_magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 $(dir $@)gatedrive_magic.log >&2; exit 1; }
+
+layout-gatedrive-figure: $(GATEDRIVE_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(GATEDRIVE_GDS) doc/figures/gatedrive_layout.png
+
+signoff-gatedrive: layout-gatedrive
+	mkdir -p build
+	signoff run signoff/gatedrive.toml 2>&1 | tee build/signoff_gatedrive.log
+	@tail -n 1 build/signoff_gatedrive.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "gatedrive sign-off verdict is not PASS" >&2; exit 1; }
+
 # ---- every drawn leaf -------------------------------------------------------------
-layout: $(OTA_GDS) $(RBANK_GDS) $(BIAS_GDS) $(CARRAY_GDS)
+layout: $(OTA_GDS) $(RBANK_GDS) $(BIAS_GDS) $(CARRAY_GDS) $(GATEDRIVE_GDS)
 
 # The drawn pair has no open items, so only PASS is accepted
 signoff-carray: layout-carray
@@ -211,7 +232,7 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
-test: unit signoff signoff-ota signoff-rbank signoff-bias signoff-carray signoff-crossings
+test: unit signoff signoff-ota signoff-rbank signoff-bias signoff-carray signoff-gatedrive signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
 # The table compares this run with the last make signoff, outside CI.
