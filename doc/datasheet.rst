@@ -116,9 +116,9 @@ Netlists               OTA extracted (capacitance only), other blocks schematic
 ----------------------------
 
 Table 5.1 gives every row of signoff/biquad.toml at each corner, on the
-extracted OTA core (``signoff run signoff/biquad.toml``, the run of CI),
-on the schematic OTA (``make results``, the same configuration without the
-OTA's layout key) and from the model where the model bench gives that
+extracted leaves (``signoff run signoff/biquad.toml``, the run of CI), on
+their schematics (``make results``, the same configuration without the
+leaves' layout keys) and from the model where the model bench gives that
 figure. A figure followed by a count in parentheses is the worst of that
 many mismatch samples, or for the end-code rows (trim_pm_* and trim_thd) of
 the two codes k = −16 and +15. Every other row runs with the trim pins low.
@@ -364,8 +364,8 @@ code found. Its rows hold the trimmed full-mode cutoff within 2 % of 400 kHz
 stretch row trim_fc_full_fine prints the full-mode error against ±1 %, which
 a sixth bit would need. Table 6.1 gives the bench's figures at tt, slow and
 fast from ``signoff run signoff/biquad.toml`` and at the five crossings
-from ``signoff run signoff/crossings.toml``, both with the extracted OTA
-core. The columns k − 1 and k + 1 are the full-mode errors of the two
+from ``signoff run signoff/crossings.toml``, both on the extracted leaves.
+The columns k − 1 and k + 1 are the full-mode errors of the two
 neighbouring codes, so the code found is the nearer of each pair.
 
 .. begin generated trimmed figures
@@ -480,14 +480,13 @@ the trim was designed for, which no corner or crossing in table 6.1 needs.
 
 The supply current at tt is the idd row of table 5.1. The power-down current
 in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
-transient, before the enable edge. The schematic rows of table 5.1 were run
-while ip/ota.spice gave each device group as one wide device, and they read
-26 µA less than the extracted core in full mode (1035.2 µA against 1061.2 µA
-at tt). The OTA schematic now lists every finger that the layout draws, and
-the idd testbench on it reads 1061.2 µA in full mode and 294.8 µA in
-low-power mode at tt, the extracted figures. The load units drawn in fingers
-of 25 µm carry 2.8 % more current than single devices of 100 µm at the same
-bias. The offset is not trimmed and has no limit. Table 5.2 gives the worst
+transient, before the enable edge. Each drawn leaf's schematic lists every
+finger, unit and dummy that its layout draws, so the schematic and the
+extraction share their operating point (table 5.1). When ip/ota.spice still
+gave each device group as one wide device, the schematic read 26 µA less in
+full mode than the extracted OTA core, because a load unit drawn in fingers
+of 25 µm carries 2.8 % more current than one device of 100 µm at the same
+bias (doc/failures/ota-fingers.rst). The offset is not trimmed and has no limit. Table 5.2 gives the worst
 output offset of the 20 samples at each corner from the mismatch testbench.
 
 The areas of the drawn leaves are those that their own sign-off runs print
@@ -632,8 +631,8 @@ bench checks that netlist's cells as well as the RTL.
 
 The five crossings of the specification's ranges where the cutoff is
 furthest from its centre are the corners of signoff/crossings.toml, which
-CI signs off with the ac, noise and trim testbenches on the extracted OTA
-core. The untrimmed cutoff leaves its window at all five, because the
+CI signs off with the ac, noise and trim testbenches on the extracted
+leaves. The untrimmed cutoff leaves its window at all five, because the
 passives alone move RC by a factor of 1.683 at one temperature against the
 window's 1.667 and res_high_po rises with temperature. These two rows
 (fc_full and fc_lp with the pins low) stand in signoff/pending with their
@@ -648,9 +647,9 @@ and 20 PSRR and mismatch samples).
 signoff/pending lists every open item, and .ci/run prints it. These are the
 untrimmed cutoff at the crossings (section 11), the OTA's GBW and A0 in its
 filter position against the plan's budget (section 5), and the area budget
-of the macro, which is measured once the arrays and the macro are drawn.
-Every row of the specification and every trim row is met at tt, slow and
-fast on the extracted OTA core, and every trim row at every crossing. The
+of the macro, which is measured once the macro is drawn. Every row of the
+specification and every trim row is met at tt, slow and fast on the
+extracted leaves, and every trim row at every crossing. The
 stretch rows are met in the run of table 5.1.
 
 13 Runs

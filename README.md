@@ -12,14 +12,14 @@ capacitor arrays, so that a tester can bring the cutoff to within 2 % of
 OTA current and the common-mode level, so the OTA transconductance tracks the
 filter's resistors.
 
-The circuit exists as transistors. The OTA core is drawn (section 4), and
-every filter testbench simulates its extraction in both filter positions,
-with the banks, capacitor arrays, bias, gatedrive and control cells as
-schematics. A
-Python model of the filter (model/) takes its parameters from block runs at
-each corner. The datasheet, doc/datasheet.rst, gives every row at each
-corner on the schematic, on the extracted core and from the model, with the
-run that made it.
+The circuit exists as transistors. Every analog leaf is drawn (section 4):
+the OTA core, two bank cells, the capacitor array pair, the bias and
+gatedrive. Every filter testbench simulates their capacitance-only
+extraction in every filter position, with the control cells and the wires
+between the blocks as schematics with estimated loads. A Python model of the
+filter (model/) takes its parameters from block runs at each corner. The datasheet, doc/datasheet.rst, gives every row at each
+corner on the schematics, on the extracted leaves and from the model, with
+the run that made it.
 
 ## 1 Block diagram
 
@@ -74,11 +74,12 @@ The pins of the top level are listed in the following table.
 ## 3 Results
 
 The following table gives every row of the filter's configuration at its
-worst corner over tt, slow and fast, on the schematic and with the drawn OTA
-core extracted (capacitance only). Rows with samples give the worst of 20
-fixed-seed mismatch samples (5 for the model's PSRR rows). The extracted column comes from `signoff run
-signoff/biquad.toml` (`make signoff`), the schematic column from the same
-configuration without the OTA's layout key, and the table was written by
+worst corner over tt, slow and fast, on the schematics and with every drawn
+leaf extracted (capacitance only). Rows with samples give the worst of 20
+fixed-seed mismatch samples (5 for the model's PSRR rows). The extracted
+column comes from `signoff run signoff/biquad.toml` (`make signoff`), the
+schematic column from the same configuration without the leaves' layout
+keys, and the table was written by
 `make results` (scripts/results_table.py) from the two reports. Open items
 stand in signoff/pending, which .ci/run prints.
 
@@ -233,7 +234,7 @@ code up and keeps the one nearer −3.01 dB. The trim testbench does the same
 at every corner, then runs .ac in both modes and .noise in full mode at the
 code found. The following table gives its figures at tt, slow and fast from
 `signoff run signoff/biquad.toml` and at the five crossings from
-`signoff run signoff/crossings.toml`, both with the extracted OTA core
+`signoff run signoff/crossings.toml`, both on the extracted leaves
 (printed by `make datasheet`). The errors are against 400 kHz and 100 kHz,
 and the columns k − 1 and k + 1 give the full-mode errors of the
 neighbouring codes. The rows hold the full-mode error within ±2 %
