@@ -465,3 +465,69 @@ plan's budget of −0.72 % to +0.55 % assumed.
      - trim at the crossings (row trim_fc_lp)
      - trim_fc_lp −2.599 % at ss_hot_high, with the full-mode error at
        −0.845 %; −1.281 % to +0.300 % at tt, slow and fast.
+
+7 Review of the drawn leaves
+----------------------------
+
+Drawing the banks, the array pairs, the bias and gatedrive, and giving the
+OTA schematic its drawn fingers, brought the following findings. Each leaf's
+figures come from its own sign-off run (``make signoff-rbank``,
+``signoff-carray``, ``signoff-bias``, ``signoff-gatedrive`` and
+``signoff-ota``) on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - DL1
+     - The OTA schematic gave each device group as one wide device, and a
+       100/0.5 load drawn in four fingers of 25 µm carries 2.8 % more
+       current, so the schematic read 26 µA below the extracted core.
+     - Medium
+     - ip/ota.spice lists every finger, unit and dummy that the layout
+       draws (doc/failures/ota-fingers.rst).
+     - ota, idd
+     - ota_idd_full_ua 439.5 µA on both netlists at tt
+   * - DL2
+     - The kit's MIM cell extracts about 8 fF to 13 fF between its plates
+       beside the model, which put the drawn array 4.4 % high and counted as
+       load on the virtual ground.
+     - Medium
+     - The array draws its own unit of 11.49 µm with the metal 4 contact
+       inset, which extracts as the 11.66 µm unit
+       (doc/failures/mim-fringe.rst).
+     - carray_pair (row pair_centre)
+     - +0.15 %, −0.17 % and +0.56 % at tt, slow and fast
+   * - DL3
+     - Magic's extraction gives no p-well to deep n-well junction, so each
+       drawn bank's b node is about 120 fF light at tt, and each OTA Rc
+       switch well about 55 fF by hand estimate.
+     - Low
+     - None in the layout. The rbank_ratio testbench prints the load on b
+       beside that of the sized schematic bank, which carries the junction.
+     - rbank_ratio; pending row extraction-pwell-dnw
+     - 1848 fF against 1896 fF at tt
+   * - DL4
+     - The drawn bias puts the reference 8.7 % above its resistor-set value
+       at fast, from the PMOS mirror's drain mismatch, which the schematic
+       shows too.
+     - Low
+     - None. The row iref holds it within ±10 %, the window in which the
+       bias testbench takes the reference as started.
+     - bias_ref (row iref)
+     - +2.6 %, −3.0 % and +8.7 % at tt, slow and fast
+   * - DL5
+     - The quiet rail rests up to 0.19 mV below vdd with the four arrays'
+       leakage on it, against 0.1 mV planned, and gatedrive takes
+       9,668 µm² with its reservoir inside the cell.
+     - Low
+     - None for the rest level, which no row bounds. The reservoir may move
+       under the arrays behind a metal 2 shield when the macro is drawn.
+     - rail (row rail_ripple)
+     - rail_ripple −26.7, −27.4 and −25.9 dB at tt, slow and fast
