@@ -232,6 +232,13 @@ signoff-ota: layout
 	@tail -n 1 build/signoff_ota.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
 	    { echo "OTA sign-off verdict is not PASS" >&2; exit 1; }
 
+# The drawn banks have no open items, so only PASS is accepted
+signoff-rbank: layout-rbank
+	mkdir -p build
+	signoff run signoff/rbank.toml 2>&1 | tee build/signoff_rbank.log
+	@tail -n 1 build/signoff_rbank.log | grep -Eq '^SIGNOFF PASS( |$$)' || \
+	    { echo "bank sign-off verdict is not PASS" >&2; exit 1; }
+
 test: unit signoff signoff-ota signoff-rbank signoff-bias signoff-carray signoff-gatedrive signoff-crossings
 
 # ---- the same rows on the schematic OTA, and the worst-corner table --------------
