@@ -134,61 +134,61 @@ Table 5.1. Every row at each corner.
 =================  ====================  =====  =========  ============  ============  ============
 Row                Limit                 Unit   Source     tt            slow          fast
 =================  ====================  =====  =========  ============  ============  ============
-gain_full          >= -0.4, <= 0.4       dB     extracted  -0.0626       -0.0628       -0.0638
+gain_full          >= -0.4, <= 0.4       dB     extracted  -0.0632       -0.0636       -0.0643
 gain_full          >= -0.4, <= 0.4       dB     schematic  -0.0636       -0.0641       -0.0646
-gain_full          >= -0.4, <= 0.4       dB     model      -0.0626       -0.0615       -0.0650
-gain_lp            >= -0.4, <= 0.4       dB     extracted  -0.0448       -0.0480       -0.0423
+gain_full          >= -0.4, <= 0.4       dB     model      -0.0632       -0.0622       -0.0655
+gain_lp            >= -0.4, <= 0.4       dB     extracted  -0.0456       -0.0490       -0.0427
 gain_lp            >= -0.4, <= 0.4       dB     schematic  -0.0462       -0.0497       -0.0435
-gain_lp            >= -0.4, <= 0.4       dB     model      -0.0448       -0.0469       -0.0429
-fc_full            >= 300, <= 500        kHz    extracted  383.1         302.9         495.2
+gain_lp            >= -0.4, <= 0.4       dB     model      -0.0457       -0.0478       -0.0436
+fc_full            >= 300, <= 500        kHz    extracted  383.7         304.4         494.0
 fc_full            >= 300, <= 500        kHz    schematic  382.7         302.8         494.5
-fc_full            >= 300, <= 500        kHz    model      383.1         304.3         495.0
-fc_lp              >= 75, <= 125         kHz    extracted  95.56         76.30         122.8
+fc_full            >= 300, <= 500        kHz    model      383.7         304.8         495.8
+fc_lp              >= 75, <= 125         kHz    extracted  95.87         76.82         122.7
 fc_lp              >= 75, <= 125         kHz    schematic  95.49         76.25         122.7
-fc_lp              >= 75, <= 125         kHz    model      95.69         76.40         123.0
-thd_full           <= -46                dB     extracted  -84.78        -73.11        -89.41
+fc_lp              >= 75, <= 125         kHz    model      95.98         76.67         123.3
+thd_full           <= -46                dB     extracted  -84.31        -72.05        -89.03
 thd_full           <= -46                dB     schematic  -84.37        -72.81        -89.01
-thd_full           <= -46                dB     model      -77.38        -71.96        -82.31
-pm_dm_full         >= 45                 deg    extracted  63.56         67.26         59.67
+thd_full           <= -46                dB     model      -76.69        -71.16        -81.85
+pm_dm_full         >= 45                 deg    extracted  63.28         67.40         59.36
 pm_dm_full         >= 45                 deg    schematic  65.12         69.72         60.73
-pm_dm_lp           >= 45                 deg    extracted  56.45         63.45         50.27
+pm_dm_lp           >= 45                 deg    extracted  57.98         64.38         51.76
 pm_dm_lp           >= 45                 deg    schematic  59.67         66.27         52.10
-pm_cm_full         >= 45                 deg    extracted  108.2         110.8         106.5
+pm_cm_full         >= 45                 deg    extracted  108.0         110.6         106.3
 pm_cm_full         >= 45                 deg    schematic  108.1         110.7         106.3
-pm_cm_lp           >= 45                 deg    extracted  108.5         110.3         106.4
+pm_cm_lp           >= 45                 deg    extracted  108.5         110.3         106.3
 pm_cm_lp           >= 45                 deg    schematic  109.0         110.8         107.1
-noise_full         <= 80                 uVrms  extracted  63.36         66.28         62.35
+noise_full         <= 80                 uVrms  extracted  63.42         66.33         62.42
 noise_full         <= 80                 uVrms  schematic  63.63         66.71         62.51
-noise_full         <= 80                 uVrms  model      62.30         64.18         61.91
-psrr_full          >= 40                 dB     extracted  63.59 (20)    62.43 (20)    65.11 (20)
+noise_full         <= 80                 uVrms  model      62.36         64.26         61.96
+psrr_full          >= 40                 dB     extracted  63.57 (20)    61.77 (20)    65.11 (20)
 psrr_full          >= 40                 dB     schematic  68.15 (20)    66.85 (20)    69.53 (20)
-psrr_full          >= 40                 dB     model      68.59 (5)     -             -
-psrr_lp            >= 40                 dB     extracted  58.82 (20)    56.18 (20)    60.85 (20)
+psrr_full          >= 40                 dB     model      71.24 (5)     -             -
+psrr_lp            >= 40                 dB     extracted  56.07 (20)    53.92 (20)    57.95 (20)
 psrr_lp            >= 40                 dB     schematic  58.61 (20)    55.59 (20)    61.18 (20)
-psrr_lp            >= 40                 dB     model      71.25 (5)     -             -
-psrr_full_stretch  >= 55                 dB     extracted  63.59 (20)    62.43 (20)    65.11 (20)
+psrr_lp            >= 40                 dB     model      70.24 (5)     -             -
+psrr_full_stretch  >= 55                 dB     extracted  63.57 (20)    61.77 (20)    65.11 (20)
 psrr_full_stretch  >= 55                 dB     schematic  68.15 (20)    66.85 (20)    69.53 (20)
-psrr_lp_stretch    >= 55                 dB     extracted  58.82 (20)    56.18 (20)    60.85 (20)
+psrr_lp_stretch    >= 55                 dB     extracted  56.07 (20)    53.92 (20)    57.95 (20)
 psrr_lp_stretch    >= 55                 dB     schematic  58.61 (20)    55.59 (20)    61.18 (20)
-idd_full           <= 1100               uA     extracted  1061          -             -
+idd_full           <= 1100               uA     extracted  1033          -             -
 idd_full           <= 1100               uA     schematic  1035          -             -
-idd_lp             <= 320                uA     extracted  294.8         -             -
+idd_lp             <= 320                uA     extracted  287.1         -             -
 idd_lp             <= 320                uA     schematic  287.7         -             -
-wake               <= 50                 us     extracted  14.77         17.96         11.10
+wake               <= 50                 us     extracted  15.07         17.15         11.36
 wake               <= 50                 us     schematic  14.69         18.16         11.00
 bias_start         <= 50                 us     extracted  0             0             0
 bias_start         <= 50                 us     schematic  0             0             0
-function_tt_pass   >= -1, <= 1           dB     extracted  -0.0629       -             -
+function_tt_pass   >= -1, <= 1           dB     extracted  -0.0634       -             -
 function_tt_pass   >= -1, <= 1           dB     schematic  -0.0639       -             -
-function_tt_stop   >= 20                 dB     extracted  28.29         -             -
+function_tt_stop   >= 20                 dB     extracted  28.26         -             -
 function_tt_stop   >= 20                 dB     schematic  28.30         -             -
-function_pass      >= -1, <= 1           dB     extracted  -0.0629       -0.0635       -0.0641
+function_pass      >= -1, <= 1           dB     extracted  -0.0634       -0.0638       -0.0643
 function_pass      >= -1, <= 1           dB     schematic  -0.0639       -0.0648       -0.0649
-function_stop      >= 20                 dB     extracted  28.29         32.20         23.97
+function_stop      >= 20                 dB     extracted  28.26         32.10         24.02
 function_stop      >= 20                 dB     schematic  28.30         32.23         23.97
-model_fc           <= 5                  %      extracted  0.1300        0.4610        0.1450
+model_fc           <= 5                  %      extracted  0.1140        0.1930        0.4920
 model_fc           <= 5                  %      schematic  0.1180        0.4280        0.1410
-model_thd_stretch  <= -56                dB     extracted  -77.38        -71.96        -82.31
+model_thd_stretch  <= -56                dB     extracted  -76.69        -71.16        -81.85
 model_thd_stretch  <= -56                dB     schematic  -77.15        -71.71        -82.21
 logic_bench        <= 0                         extracted  0             -             -
 logic_bench        <= 0                         schematic  0             -             -
@@ -200,57 +200,57 @@ flow_slack_slow    >= 0                  ns     extracted  0.6566        -      
 flow_slack_slow    >= 0                  ns     schematic  0.6566        -             -
 flow_slack_fast    >= 0                  ns     extracted  3.611         -             -
 flow_slack_fast    >= 0                  ns     schematic  3.611         -             -
-rewake             <= 50                 us     extracted  11.55         14.47         8.934
+rewake             <= 50                 us     extracted  11.89         15.08         9.160
 rewake             <= 50                 us     schematic  11.50         14.40         8.899
-preset             <= 50                 us     extracted  10.97         14.26         8.836
+preset             <= 50                 us     extracted  11.01         14.32         8.955
 preset             <= 50                 us     schematic  10.97         14.46         9.138
-noise_full_hot     <= 80                 uVrms  extracted  69.02         76.49         62.35
+noise_full_hot     <= 80                 uVrms  extracted  69.09         76.53         62.42
 noise_full_hot     <= 80                 uVrms  schematic  69.31         76.95         62.51
-trim_ron16         <= 1200               ohm    extracted  -             973.6         -
+trim_ron16         <= 1200               ohm    extracted  -             981.4         -
 trim_ron16         <= 1200               ohm    schematic  -             973.6         -
-trim_hold          >= 5                  Mohm   extracted  54.51         627.4         8.706
+trim_hold          >= 5                  Mohm   extracted  54.26         622.1         8.694
 trim_hold          >= 5                  Mohm   schematic  54.51         627.4         8.706
 trim_vg_load       <= 0.7                pF     extracted  0.4677        0.4870        0.4822
 trim_vg_load       <= 0.7                pF     schematic  0.4677        0.4870        0.4822
 trim_out_load      <= 2                  pF     extracted  1.252         1.175         1.377
 trim_out_load      <= 2                  pF     schematic  1.252         1.175         1.377
-trim_pm_dm_full    >= 45                 deg    extracted  59.96 (2)     63.09 (2)     55.54 (2)
+trim_pm_dm_full    >= 45                 deg    extracted  59.90 (2)     62.98 (2)     55.44 (2)
 trim_pm_dm_full    >= 45                 deg    schematic  61.52 (2)     65.01 (2)     56.60 (2)
-trim_pm_dm_lp      >= 45                 deg    extracted  52.21 (2)     58.67 (2)     46.43 (2)
+trim_pm_dm_lp      >= 45                 deg    extracted  53.28 (2)     59.61 (2)     47.96 (2)
 trim_pm_dm_lp      >= 45                 deg    schematic  54.62 (2)     61.25 (2)     47.86 (2)
-trim_pm_cm_full    >= 45                 deg    extracted  107.8 (2)     110.6 (2)     105.7 (2)
+trim_pm_cm_full    >= 45                 deg    extracted  107.7 (2)     110.5 (2)     105.6 (2)
 trim_pm_cm_full    >= 45                 deg    schematic  107.7 (2)     110.6 (2)     105.5 (2)
-trim_pm_cm_lp      >= 45                 deg    extracted  108.0 (2)     109.9 (2)     105.6 (2)
+trim_pm_cm_lp      >= 45                 deg    extracted  108.0 (2)     110.0 (2)     105.6 (2)
 trim_pm_cm_lp      >= 45                 deg    schematic  108.4 (2)     110.4 (2)     106.2 (2)
-trim_thd           <= -46                dB     extracted  -             -68.60 (2)    -88.80 (2)
+trim_thd           <= -46                dB     extracted  -             -67.42 (2)    -88.43 (2)
 trim_thd           <= -46                dB     schematic  -             -68.49 (2)    -88.46 (2)
-mode_settle        <= 50                 us     extracted  0.4207        0.5611        0.3434
+mode_settle        <= 50                 us     extracted  0.4597        0.5935        0.3241
 mode_settle        <= 50                 us     schematic  0.4139        0.5445        0.3145
-mismatch_gain      >= -0.4, <= 0.4       dB     extracted  -0.0643 (20)  -0.0704 (20)  -0.0628 (20)
+mismatch_gain      >= -0.4, <= 0.4       dB     extracted  -0.0578 (20)  -0.0612 (20)  -0.0559 (20)
 mismatch_gain      >= -0.4, <= 0.4       dB     schematic  -0.0610 (20)  -0.0670 (20)  -0.0593 (20)
 mismatch_polarity  <= 0                         extracted  0 (20)        0 (20)        0 (20)
 mismatch_polarity  <= 0                         schematic  0 (20)        0 (20)        0 (20)
-model_thd          <= -46                dB     extracted  -77.38        -71.96        -82.31
+model_thd          <= -46                dB     extracted  -76.69        -71.16        -81.85
 model_thd          <= -46                dB     schematic  -77.15        -71.71        -82.21
-model_psrr_full    >= 40                 dB     extracted  68.59 (5)     -             -
+model_psrr_full    >= 40                 dB     extracted  71.24 (5)     -             -
 model_psrr_full    >= 40                 dB     schematic  69.80 (5)     -             -
-model_psrr_lp      >= 40                 dB     extracted  71.25 (5)     -             -
+model_psrr_lp      >= 40                 dB     extracted  70.24 (5)     -             -
 model_psrr_lp      >= 40                 dB     schematic  72.48 (5)     -             -
-q_full             >= 0.6717, <= 0.7424         extracted  0.7013        0.7017        0.7004
+q_full             >= 0.6717, <= 0.7424         extracted  0.7025        0.7032        0.7013
 q_full             >= 0.6717, <= 0.7424         schematic  0.7005        0.7013        0.6993
-q_full             >= 0.6717, <= 0.7424         model      0.7011        0.7029        0.7003
-q_lp               >= 0.6717, <= 0.7424         extracted  0.7062        0.7092        0.7030
+q_full             >= 0.6717, <= 0.7424         model      0.7025        0.7045        0.7016
+q_lp               >= 0.6717, <= 0.7424         extracted  0.7087        0.7123        0.7051
 q_lp               >= 0.6717, <= 0.7424         schematic  0.7053        0.7086        0.7020
-q_lp               >= 0.6717, <= 0.7424         model      0.7034        0.7067        0.7004
-trim_fc_full       >= -2, <= 2           %      extracted  0.1640        -0.4150       -0.0850
+q_lp               >= 0.6717, <= 0.7424         model      0.7059        0.7097        0.7023
+trim_fc_full       >= -2, <= 2           %      extracted  0.1480        -0.2100       -0.2510
 trim_fc_full       >= -2, <= 2           %      schematic  0.0520        -0.5200       -0.1830
-trim_fc_lp         >= -3, <= 3           %      extracted  -0.3020       -1.281        0.3000
+trim_fc_lp         >= -3, <= 3           %      extracted  -0.1250       -0.7700       0.2340
 trim_fc_lp         >= -3, <= 3           %      schematic  -0.3830       -1.373        0.2320
 trim_code          >= -15, <= 14                extracted  2.000         11.00         -11.00
 trim_code          >= -15, <= 14                schematic  2.000         11.00         -11.00
-trim_noise         <= 80                 uVrms  extracted  63.00         63.36         63.71
+trim_noise         <= 80                 uVrms  extracted  63.08         63.42         63.79
 trim_noise         <= 80                 uVrms  schematic  63.27         63.74         63.89
-trim_fc_full_fine  >= -1, <= 1           %      extracted  0.1640        -0.4150       -0.0850
+trim_fc_full_fine  >= -1, <= 1           %      extracted  0.1480        -0.2100       -0.2510
 trim_fc_full_fine  >= -1, <= 1           %      schematic  0.0520        -0.5200       -0.1830
 =================  ====================  =====  =========  ============  ============  ============
 
@@ -259,13 +259,13 @@ Table 5.2. Figures of the extracted run that no row holds.
 ================================================  =====  ==========  ==========  ==========
 Figure                                            Unit   tt          slow        fast
 ================================================  =====  ==========  ==========  ==========
-supply current, powered down (en low), mode high  nA     1.089       -           -
-supply current, powered down (en low), mode low   nA     1.090       -           -
-input noise, low-power mode, 1 kHz to 400 kHz     µVrms  261.9       353.3       202.1
-input noise, low-power mode, 1 kHz to 100 kHz     µVrms  59.29       62.25       57.99
-stopband floor, full mode, 3 MHz to 10 MHz        dB     -35.75      -39.51      -31.61
-stopband floor, low-power mode, 3 MHz to 10 MHz   dB     -45.94      -47.18      -44.72
-untrimmed output offset, worst of the samples     mV     7.344 (20)  7.470 (20)  7.202 (20)
+supply current, powered down (en low), mode high  nA     1.062       -           -
+supply current, powered down (en low), mode low   nA     1.062       -           -
+input noise, low-power mode, 1 kHz to 400 kHz     µVrms  263.5       354.7       203.7
+input noise, low-power mode, 1 kHz to 100 kHz     µVrms  59.33       62.25       58.05
+stopband floor, full mode, 3 MHz to 10 MHz        dB     -35.67      -39.35      -31.62
+stopband floor, low-power mode, 3 MHz to 10 MHz   dB     -46.75      -48.10      -45.56
+untrimmed output offset, worst of the samples     mV     11.15 (20)  11.13 (20)  11.29 (20)
 ================================================  =====  ==========  ==========  ==========
 
 Table 5.3. Figures of the model bench beside the transistor filter.
@@ -273,20 +273,20 @@ Table 5.3. Figures of the model bench beside the transistor filter.
 =======================================================  =====  ======  ======  ======
 Figure                                                   Unit   tt      slow    fast
 =======================================================  =====  ======  ======  ======
-cutoff error against the transistors, worse mode         %      0.1300  0.4610  0.1450
-input noise, full mode, 1 kHz to 400 kHz                 µVrms  62.30   64.18   61.91
-the same, transistor filter                              µVrms  63.36   66.28   62.35
-input noise, low-power mode, 1 kHz to 400 kHz            µVrms  233.5   312.4   182.3
-the same, transistor filter                              µVrms  261.9   353.3   202.1
-THD at 0.8 Vppd, 50 kHz, full mode                       dB     -77.38  -71.96  -82.31
-OTA GBW in the filter position, full mode, worse OTA     MHz    14.56   10.91   20.02
-the same, low-power mode                                 MHz    4.051   2.996   5.723
-OTA A0 into its filter load, full mode, worse OTA        dB     51.25   50.83   51.55
-the same, low-power mode                                 dB     50.38   49.75   51.06
-PSRR at 100 kHz, full mode, worst sample (5 at tt)       dB     68.59   -       -
-the same, transistor filter, same samples (5 at tt)      dB     63.78   -       -
-PSRR at 100 kHz, low-power mode, worst sample (5 at tt)  dB     71.25   -       -
-the same, transistor filter, same samples (5 at tt)      dB     60.95   -       -
+cutoff error against the transistors, worse mode         %      0.1140  0.1930  0.4920
+input noise, full mode, 1 kHz to 400 kHz                 µVrms  62.36   64.26   61.96
+the same, transistor filter                              µVrms  63.42   66.33   62.42
+input noise, low-power mode, 1 kHz to 400 kHz            µVrms  234.8   314.9   183.1
+the same, transistor filter                              µVrms  263.5   354.7   203.7
+THD at 0.8 Vppd, 50 kHz, full mode                       dB     -76.69  -71.16  -81.85
+OTA GBW in the filter position, full mode, worse OTA     MHz    14.16   10.58   19.52
+the same, low-power mode                                 MHz    3.932   2.905   5.559
+OTA A0 into its filter load, full mode, worse OTA        dB     51.15   50.72   51.48
+the same, low-power mode                                 dB     50.19   49.55   50.88
+PSRR at 100 kHz, full mode, worst sample (5 at tt)       dB     71.24   -       -
+the same, transistor filter, same samples (5 at tt)      dB     63.57   -       -
+PSRR at 100 kHz, low-power mode, worst sample (5 at tt)  dB     70.24   -       -
+the same, transistor filter, same samples (5 at tt)      dB     58.26   -       -
 =======================================================  =====  ======  ======  ======
 
 .. end generated results
@@ -375,14 +375,14 @@ Table 6.1. The trim bench at the sign-off corners and the crossings.
 ================  ================================  ====  =============  ==================  ========  ========  =======  ============
 Corner            Conditions                        Code  Full error, %  Low-power error, %  k - 1, %  k + 1, %  Q, full  Noise, µVrms
 ================  ================================  ====  =============  ==================  ========  ========  =======  ============
-tt                tt, 1.2 V, 27 °C                  +2    +0.164         -0.302              -2.090    +2.435    0.7029   63.00
-slow              ss, passives high, 1.14 V, 0 °C   +11   -0.415         -1.281              -3.269    +2.450    0.7163   63.36
-fast              ff, passives low, 1.32 V, 70 °C   -11   -0.085         +0.300              -1.839    +1.641    0.6931   63.71
-ss_hot_high       ss, passives high, 1.14 V, 70 °C  +12   -0.845         -2.599              -3.726    +2.087    0.7154   72.63
-ff_cold_low       ff, passives low, 1.32 V, 0 °C    -13   +0.129         +0.858              -1.553    +1.805    0.6927   55.47
-ff_cold_low_1v14  ff, passives low, 1.14 V, 0 °C    -13   +0.194         +0.891              -1.488    +1.878    0.6946   56.15
-ff_hot_high_1v14  ff, passives high, 1.14 V, 70 °C  +13   -0.929         -2.319              -3.881    +2.103    0.7148   73.26
-ss_cold_low_1v14  ss, passives low, 1.14 V, 0 °C    -14   +0.375         +1.760              -1.271    +2.029    0.6932   55.89
+tt                tt, 1.2 V, 27 °C                  +2    +0.148         -0.125              -2.048    +2.463    0.7042   63.08
+slow              ss, passives high, 1.14 V, 0 °C   +11   -0.210         -0.770              -3.115    +2.596    0.7182   63.42
+fast              ff, passives low, 1.32 V, 70 °C   -11   -0.251         +0.234              -1.968    +1.467    0.6941   63.79
+ss_hot_high       ss, passives high, 1.14 V, 70 °C  +12   -0.671         -2.056              -3.510    +2.161    0.7170   72.70
+ff_cold_low       ff, passives low, 1.32 V, 0 °C    -13   +0.017         +0.769              -1.713    +1.658    0.6937   55.55
+ff_cold_low_1v14  ff, passives low, 1.14 V, 0 °C    -13   +0.092         +0.807              -1.639    +1.738    0.6957   56.23
+ff_hot_high_1v14  ff, passives high, 1.14 V, 70 °C  +13   -0.796         -2.111              -3.688    +2.244    0.7168   73.36
+ss_cold_low_1v14  ss, passives low, 1.14 V, 0 °C    -14   +0.217         +1.863              -1.389    +1.909    0.6942   55.95
 ================  ================================  ====  =============  ==================  ========  ========  =======  ============
 
 .. end generated trimmed figures
@@ -514,7 +514,8 @@ total               199,570    about 0.20 mm², against the budget of 0.2 mm²
 ----------------
 
 The curves below come from ``signoff sim`` runs of the filter with the
-extracted OTA core, drawn by ``make figures`` (scripts/plot_figures.py),
+extracted OTA core and the other leaves as schematics, made before those
+leaves were drawn, by ``make figures`` (scripts/plot_figures.py),
 except the THD curve, which is the model's (``make model-thd``). The gain in
 both modes at tt, slow and fast is taken from the ac testbench.
 
@@ -647,10 +648,12 @@ and 20 PSRR and mismatch samples).
 signoff/pending lists every open item, and .ci/run prints it. These are the
 untrimmed cutoff at the crossings (section 11), the OTA's GBW and A0 in its
 filter position against the plan's budget (section 5), and the area budget
-of the macro, which is measured once the macro is drawn. Every row of the
-specification and every trim row is met at tt, slow and fast on the
-extracted leaves, and every trim row at every crossing. The
-stretch rows are met in the run of table 5.1.
+of the macro, which is measured once the macro is drawn, the p-well junction
+that the extraction leaves out, and the stretch row psrr_lp_stretch, which
+reads 53.92 dB at slow against 55 dB on the extracted leaves. Every row of
+the specification and every trim row is met at tt, slow and fast on the
+extracted leaves, and every trim row at every crossing. The other stretch
+rows are met in the run of table 5.1.
 
 13 Runs
 -------
@@ -661,7 +664,7 @@ The following table names the run that made each figure of this datasheet.
 Figures                         Run
 ==============================  ===================================================================
 Table 5.1, extracted            ``signoff run signoff/biquad.toml`` (``make signoff``, in CI)
-Table 5.1, schematic            ``make results`` (build/schematic.toml, no OTA layout key)
+Table 5.1, schematic            ``make results`` (build/schematic.toml, no layout keys)
 Table 5.1, model; table 5.3     the model bench of the extracted run
 Table 5.2                       the idd, noise, ac and mismatch testbenches of the extracted run
 Table 6.1, tt, slow, fast       the trim testbench of ``make signoff``
