@@ -151,11 +151,11 @@ run that have no limit.
 
 | Figure                                   | tt     | slow   | fast   | Unit  |
 |------------------------------------------|--------|--------|--------|-------|
-| noise, low power, 1 kHz to 400 kHz       | 261.9  | 353.3  | 202.1  | µVrms |
-| noise, low power, 1 kHz to 100 kHz       | 59.3   | 62.3   | 58.0   | µVrms |
-| stopband floor, full, 3 MHz to 10 MHz    | -35.8  | -39.5  | -31.6  | dB    |
-| stopband floor, low power, 3 MHz to 10 MHz | -45.9 | -47.2 | -44.7  | dB    |
-| untrimmed output offset, worst of 20 samples | 7.3 | 7.5 | 7.2 | mV |
+| noise, low power, 1 kHz to 400 kHz       | 263.5  | 354.7  | 203.7  | µVrms |
+| noise, low power, 1 kHz to 100 kHz       | 59.3   | 62.3   | 58.1   | µVrms |
+| stopband floor, full, 3 MHz to 10 MHz    | -35.7  | -39.4  | -31.6  | dB    |
+| stopband floor, low power, 3 MHz to 10 MHz | -46.8 | -48.1 | -45.6  | dB    |
+| untrimmed output offset, worst of 20 samples | 11.2 | 11.1 | 11.3 | mV |
 | OTA area                                 | 29545  |        |        | µm²   |
 
 mode_settle changes the mode while the filter runs with 0.1 V of DC input,
@@ -243,14 +243,14 @@ within −15 to +14 (trim_code) and the noise at 80 µVrms (trim_noise).
 
 | Corner | Conditions | Code | Full error, % | Low-power error, % | k - 1, % | k + 1, % | Q, full | Noise, µVrms |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V, 27 °C | +2 | +0.164 | -0.302 | -2.090 | +2.435 | 0.7029 | 63.00 |
-| slow | ss, passives high, 1.14 V, 0 °C | +11 | -0.415 | -1.281 | -3.269 | +2.450 | 0.7163 | 63.36 |
-| fast | ff, passives low, 1.32 V, 70 °C | -11 | -0.085 | +0.300 | -1.839 | +1.641 | 0.6931 | 63.71 |
-| ss_hot_high | ss, passives high, 1.14 V, 70 °C | +12 | -0.845 | -2.599 | -3.726 | +2.087 | 0.7154 | 72.63 |
-| ff_cold_low | ff, passives low, 1.32 V, 0 °C | -13 | +0.129 | +0.858 | -1.553 | +1.805 | 0.6927 | 55.47 |
-| ff_cold_low_1v14 | ff, passives low, 1.14 V, 0 °C | -13 | +0.194 | +0.891 | -1.488 | +1.878 | 0.6946 | 56.15 |
-| ff_hot_high_1v14 | ff, passives high, 1.14 V, 70 °C | +13 | -0.929 | -2.319 | -3.881 | +2.103 | 0.7148 | 73.26 |
-| ss_cold_low_1v14 | ss, passives low, 1.14 V, 0 °C | -14 | +0.375 | +1.760 | -1.271 | +2.029 | 0.6932 | 55.89 |
+| tt | tt, 1.2 V, 27 °C | +2 | +0.148 | -0.125 | -2.048 | +2.463 | 0.7042 | 63.08 |
+| slow | ss, passives high, 1.14 V, 0 °C | +11 | -0.210 | -0.770 | -3.115 | +2.596 | 0.7182 | 63.42 |
+| fast | ff, passives low, 1.32 V, 70 °C | -11 | -0.251 | +0.234 | -1.968 | +1.467 | 0.6941 | 63.79 |
+| ss_hot_high | ss, passives high, 1.14 V, 70 °C | +12 | -0.671 | -2.056 | -3.510 | +2.161 | 0.7170 | 72.70 |
+| ff_cold_low | ff, passives low, 1.32 V, 0 °C | -13 | +0.017 | +0.769 | -1.713 | +1.658 | 0.6937 | 55.55 |
+| ff_cold_low_1v14 | ff, passives low, 1.14 V, 0 °C | -13 | +0.092 | +0.807 | -1.639 | +1.738 | 0.6957 | 56.23 |
+| ff_hot_high_1v14 | ff, passives high, 1.14 V, 70 °C | +13 | -0.796 | -2.111 | -3.688 | +2.244 | 0.7168 | 73.36 |
+| ss_cold_low_1v14 | ss, passives low, 1.14 V, 0 °C | -14 | +0.217 | +1.863 | -1.389 | +1.909 | 0.6942 | 55.95 |
 
 The curve below gives the cutoff over the nominal against the code in both
 modes at tt, slow and fast, from the ac testbench with the extracted OTA
