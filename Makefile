@@ -41,7 +41,7 @@ flow:
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OTA_GDS   ?= build/layout/ota.gds
 
-$(OTA_GDS): layout/ota.tcl
+$(OTA_GDS): layout/ota.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	OTA_GDS=$@ $(MAGIC) layout/ota.tcl > $(dir $@)magic.log 2>&1 < /dev/null
@@ -57,7 +57,7 @@ RBANK_GDS := build/layout/rbank_r.gds build/layout/rbank_q.gds
 
 layout-rbank: $(RBANK_GDS)
 
-$(RBANK_GDS) &: layout/rbank.tcl
+$(RBANK_GDS) &: layout/rbank.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $(RBANK_GDS)
 	RBANK_DIR=build/layout $(MAGIC) layout/rbank.tcl > build/layout/rbank_magic.log 2>&1 < /dev/null
@@ -75,7 +75,7 @@ BIAS_GDS  ?= build/layout/bias.gds
 
 layout-bias: $(BIAS_GDS)
 
-$(BIAS_GDS): layout/bias.tcl
+$(BIAS_GDS): layout/bias.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	BIAS_GDS=$@ $(MAGIC) layout/bias.tcl > $(dir $@)magic_bias.log 2>&1 < /dev/null
@@ -96,7 +96,7 @@ CARRAY_GDS ?= build/layout/carray_pair.gds
 
 layout-carray: $(CARRAY_GDS)
 
-$(CARRAY_GDS): layout/carray.tcl
+$(CARRAY_GDS): layout/carray.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	CARRAY_GDS=$@ $(MAGIC) layout/carray.tcl > $(dir $@)carray_magic.log 2>&1 < /dev/null
@@ -111,7 +111,7 @@ GATEDRIVE_GDS ?= build/layout/gatedrive.gds
 .PHONY: layout-gatedrive layout-gatedrive-figure signoff-gatedrive
 layout-gatedrive: $(GATEDRIVE_GDS)
 
-$(GATEDRIVE_GDS): layout/gatedrive.tcl
+$(GATEDRIVE_GDS): layout/gatedrive.tcl layout/draw.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	GATEDRIVE_GDS=$@ $(MAGIC) layout/gatedrive.tcl > $(dir $@)gatedrive_magic.log 2>&1 < /dev/null

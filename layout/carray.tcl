@@ -13,14 +13,7 @@ load carray_pair -silent
 # Drawing helpers
 # ============================================================================
 
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
+source layout/draw.tcl
 
 # The m half is the p half turned by 180 degrees about the centre of the
 # array, so each half is drawn once in its own frame.
@@ -69,14 +62,6 @@ proc place {cell x y {orient 0}} {
     }
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [q [X $x]]um [q [Y $y]]um
-}
-
-proc device {args} {
-    box values 0 0 0 0
-    magic::gencell {*}$args
-    set cell [instance list celldef [lindex $args 1]]
-    delete
-    return $cell
 }
 
 # Tap strip with its contacts joined to metal 1

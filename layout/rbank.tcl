@@ -12,31 +12,7 @@ snap internal
 # Drawing helpers
 # ============================================================================
 
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# Each via gets the extra end enclosure of the rules on one axis of each metal.
-proc via1 {x y} {
-    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
+source layout/draw.tcl
 
 # The same via with its metal 1 end enclosure along x, for bars that run
 # close above diffusion strips
@@ -44,18 +20,6 @@ proc via1h {x y} {
     rect m1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
     rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
-    rect m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
-    rect m4 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
 # Local interconnect to metal 1 contact with its metal pad
@@ -90,19 +54,6 @@ proc ring {x1 y1 x2 y2 w tap {metal 1}} {
             rect viali [expr {$a+0.06}] [expr {$b+0.06}] [expr {$c-0.06}] [expr {$d-0.06}]
         }
     }
-}
-
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [q $x]um [q $y]um
-}
-
-proc device {args} {
-    box values 0 0 0 0
-    magic::gencell {*}$args
-    set cell [instance list celldef [lindex $args 1]]
-    delete
-    return $cell
 }
 
 proc port_label {net layer x1 y1 x2 y2 index} {
