@@ -135,61 +135,61 @@ Table 5.1. Every row at each corner.
 Row                Limit                 Unit   Source     tt            slow          fast
 =================  ====================  =====  =========  ============  ============  ============
 gain_full          >= -0.4, <= 0.4       dB     extracted  -0.0632       -0.0636       -0.0643
-gain_full          >= -0.4, <= 0.4       dB     schematic  -0.0636       -0.0641       -0.0646
+gain_full          >= -0.4, <= 0.4       dB     schematic  -0.0626       -0.0628       -0.0638
 gain_full          >= -0.4, <= 0.4       dB     model      -0.0632       -0.0622       -0.0655
 gain_lp            >= -0.4, <= 0.4       dB     extracted  -0.0456       -0.0490       -0.0427
-gain_lp            >= -0.4, <= 0.4       dB     schematic  -0.0462       -0.0497       -0.0435
+gain_lp            >= -0.4, <= 0.4       dB     schematic  -0.0448       -0.0480       -0.0419
 gain_lp            >= -0.4, <= 0.4       dB     model      -0.0457       -0.0478       -0.0436
 fc_full            >= 300, <= 500        kHz    extracted  383.7         304.4         494.0
-fc_full            >= 300, <= 500        kHz    schematic  382.7         302.8         494.5
+fc_full            >= 300, <= 500        kHz    schematic  394.0         311.6         509.0
 fc_full            >= 300, <= 500        kHz    model      383.7         304.8         495.8
 fc_lp              >= 75, <= 125         kHz    extracted  95.87         76.82         122.7
-fc_lp              >= 75, <= 125         kHz    schematic  95.49         76.25         122.7
+fc_lp              >= 75, <= 125         kHz    schematic  99.65         79.51         128.2
 fc_lp              >= 75, <= 125         kHz    model      95.98         76.67         123.3
 thd_full           <= -46                dB     extracted  -84.31        -72.05        -89.03
-thd_full           <= -46                dB     schematic  -84.37        -72.81        -89.01
+thd_full           <= -46                dB     schematic  -             -             -
 thd_full           <= -46                dB     model      -76.69        -71.16        -81.85
 pm_dm_full         >= 45                 deg    extracted  63.28         67.40         59.36
-pm_dm_full         >= 45                 deg    schematic  65.12         69.72         60.73
+pm_dm_full         >= 45                 deg    schematic  66.77         70.51         62.43
 pm_dm_lp           >= 45                 deg    extracted  57.98         64.38         51.76
-pm_dm_lp           >= 45                 deg    schematic  59.67         66.27         52.10
+pm_dm_lp           >= 45                 deg    schematic  53.23         60.58         47.71
 pm_cm_full         >= 45                 deg    extracted  108.0         110.6         106.3
-pm_cm_full         >= 45                 deg    schematic  108.1         110.7         106.3
+pm_cm_full         >= 45                 deg    schematic  109.5         112.3         107.6
 pm_cm_lp           >= 45                 deg    extracted  108.5         110.3         106.3
-pm_cm_lp           >= 45                 deg    schematic  109.0         110.8         107.1
+pm_cm_lp           >= 45                 deg    schematic  110.9         112.6         108.6
 noise_full         <= 80                 uVrms  extracted  63.42         66.33         62.42
-noise_full         <= 80                 uVrms  schematic  63.63         66.71         62.51
+noise_full         <= 80                 uVrms  schematic  63.00         65.73         62.13
 noise_full         <= 80                 uVrms  model      62.36         64.26         61.96
 psrr_full          >= 40                 dB     extracted  63.57 (20)    61.77 (20)    65.11 (20)
-psrr_full          >= 40                 dB     schematic  68.15 (20)    66.85 (20)    69.53 (20)
+psrr_full          >= 40                 dB     schematic  66.29 (20)    65.26 (20)    67.56 (20)
 psrr_full          >= 40                 dB     model      71.24 (5)     -             -
 psrr_lp            >= 40                 dB     extracted  56.07 (20)    53.92 (20)    57.95 (20)
-psrr_lp            >= 40                 dB     schematic  58.61 (20)    55.59 (20)    61.18 (20)
+psrr_lp            >= 40                 dB     schematic  60.16 (20)    57.88 (20)    62.04 (20)
 psrr_lp            >= 40                 dB     model      70.24 (5)     -             -
 psrr_full_stretch  >= 55                 dB     extracted  63.57 (20)    61.77 (20)    65.11 (20)
-psrr_full_stretch  >= 55                 dB     schematic  68.15 (20)    66.85 (20)    69.53 (20)
+psrr_full_stretch  >= 55                 dB     schematic  66.29 (20)    65.26 (20)    67.56 (20)
 psrr_lp_stretch    >= 55                 dB     extracted  56.07 (20)    53.92 (20)    57.95 (20)
-psrr_lp_stretch    >= 55                 dB     schematic  58.61 (20)    55.59 (20)    61.18 (20)
+psrr_lp_stretch    >= 55                 dB     schematic  60.16 (20)    57.88 (20)    62.04 (20)
 idd_full           <= 1100               uA     extracted  1033          -             -
-idd_full           <= 1100               uA     schematic  1035          -             -
+idd_full           <= 1100               uA     schematic  1061          -             -
 idd_lp             <= 320                uA     extracted  287.1         -             -
-idd_lp             <= 320                uA     schematic  287.7         -             -
+idd_lp             <= 320                uA     schematic  294.8         -             -
 wake               <= 50                 us     extracted  15.07         17.15         11.36
-wake               <= 50                 us     schematic  14.69         18.16         11.00
+wake               <= 50                 us     schematic  14.29         28.45         10.68
 bias_start         <= 50                 us     extracted  0             0             0
 bias_start         <= 50                 us     schematic  0             0             0
 function_tt_pass   >= -1, <= 1           dB     extracted  -0.0634       -             -
-function_tt_pass   >= -1, <= 1           dB     schematic  -0.0639       -             -
+function_tt_pass   >= -1, <= 1           dB     schematic  -0.0629       -             -
 function_tt_stop   >= 20                 dB     extracted  28.26         -             -
-function_tt_stop   >= 20                 dB     schematic  28.30         -             -
+function_tt_stop   >= 20                 dB     schematic  27.88         -             -
 function_pass      >= -1, <= 1           dB     extracted  -0.0634       -0.0638       -0.0643
-function_pass      >= -1, <= 1           dB     schematic  -0.0639       -0.0648       -0.0649
+function_pass      >= -1, <= 1           dB     schematic  -0.0629       -0.0635       -0.0642
 function_stop      >= 20                 dB     extracted  28.26         32.10         24.02
-function_stop      >= 20                 dB     schematic  28.30         32.23         23.97
+function_stop      >= 20                 dB     schematic  27.88         31.84         23.53
 model_fc           <= 5                  %      extracted  0.1140        0.1930        0.4920
-model_fc           <= 5                  %      schematic  0.1180        0.4280        0.1410
+model_fc           <= 5                  %      schematic  2.904         2.699         2.947
 model_thd_stretch  <= -56                dB     extracted  -76.69        -71.16        -81.85
-model_thd_stretch  <= -56                dB     schematic  -77.15        -71.71        -82.21
+model_thd_stretch  <= -56                dB     schematic  -77.77        -72.33        -82.73
 logic_bench        <= 0                         extracted  0             -             -
 logic_bench        <= 0                         schematic  0             -             -
 logic_reset        <= 0                         extracted  0             -             -
@@ -201,11 +201,11 @@ flow_slack_slow    >= 0                  ns     schematic  0.6566        -      
 flow_slack_fast    >= 0                  ns     extracted  3.611         -             -
 flow_slack_fast    >= 0                  ns     schematic  3.611         -             -
 rewake             <= 50                 us     extracted  11.89         15.08         9.160
-rewake             <= 50                 us     schematic  11.50         14.40         8.899
+rewake             <= 50                 us     schematic  11.20         14.04         8.662
 preset             <= 50                 us     extracted  11.01         14.32         8.955
-preset             <= 50                 us     schematic  10.97         14.46         9.138
+preset             <= 50                 us     schematic  10.65         13.76         8.824
 noise_full_hot     <= 80                 uVrms  extracted  69.09         76.53         62.42
-noise_full_hot     <= 80                 uVrms  schematic  69.31         76.95         62.51
+noise_full_hot     <= 80                 uVrms  schematic  68.61         75.80         62.13
 trim_ron16         <= 1200               ohm    extracted  -             981.4         -
 trim_ron16         <= 1200               ohm    schematic  -             973.6         -
 trim_hold          >= 5                  Mohm   extracted  54.26         622.1         8.694
@@ -215,43 +215,43 @@ trim_vg_load       <= 0.7                pF     schematic  0.4677        0.4870 
 trim_out_load      <= 2                  pF     extracted  1.252         1.175         1.377
 trim_out_load      <= 2                  pF     schematic  1.252         1.175         1.377
 trim_pm_dm_full    >= 45                 deg    extracted  59.90 (2)     62.98 (2)     55.44 (2)
-trim_pm_dm_full    >= 45                 deg    schematic  61.52 (2)     65.01 (2)     56.60 (2)
+trim_pm_dm_full    >= 45                 deg    schematic  63.37 (2)     66.47 (2)     58.43 (2)
 trim_pm_dm_lp      >= 45                 deg    extracted  53.28 (2)     59.61 (2)     47.96 (2)
-trim_pm_dm_lp      >= 45                 deg    schematic  54.62 (2)     61.25 (2)     47.86 (2)
+trim_pm_dm_lp      >= 45                 deg    schematic  48.99 (2)     56.26 (2)     43.79 (2)
 trim_pm_cm_full    >= 45                 deg    extracted  107.7 (2)     110.5 (2)     105.6 (2)
-trim_pm_cm_full    >= 45                 deg    schematic  107.7 (2)     110.6 (2)     105.5 (2)
+trim_pm_cm_full    >= 45                 deg    schematic  109.2 (2)     112.2 (2)     106.9 (2)
 trim_pm_cm_lp      >= 45                 deg    extracted  108.0 (2)     110.0 (2)     105.6 (2)
-trim_pm_cm_lp      >= 45                 deg    schematic  108.4 (2)     110.4 (2)     106.2 (2)
+trim_pm_cm_lp      >= 45                 deg    schematic  110.4 (2)     112.3 (2)     107.9 (2)
 trim_thd           <= -46                dB     extracted  -             -67.42 (2)    -88.43 (2)
-trim_thd           <= -46                dB     schematic  -             -68.49 (2)    -88.46 (2)
+trim_thd           <= -46                dB     schematic  -             -68.24 (2)    -88.99 (2)
 mode_settle        <= 50                 us     extracted  0.4597        0.5935        0.3241
-mode_settle        <= 50                 us     schematic  0.4139        0.5445        0.3145
+mode_settle        <= 50                 us     schematic  0.2881        0.3609        0.3182
 mismatch_gain      >= -0.4, <= 0.4       dB     extracted  -0.0578 (20)  -0.0612 (20)  -0.0559 (20)
-mismatch_gain      >= -0.4, <= 0.4       dB     schematic  -0.0610 (20)  -0.0670 (20)  -0.0593 (20)
+mismatch_gain      >= -0.4, <= 0.4       dB     schematic  -0.0623 (20)  -0.0670 (20)  -0.0587 (20)
 mismatch_polarity  <= 0                         extracted  0 (20)        0 (20)        0 (20)
 mismatch_polarity  <= 0                         schematic  0 (20)        0 (20)        0 (20)
 model_thd          <= -46                dB     extracted  -76.69        -71.16        -81.85
-model_thd          <= -46                dB     schematic  -77.15        -71.71        -82.21
+model_thd          <= -46                dB     schematic  -77.77        -72.33        -82.73
 model_psrr_full    >= 40                 dB     extracted  71.24 (5)     -             -
-model_psrr_full    >= 40                 dB     schematic  69.80 (5)     -             -
+model_psrr_full    >= 40                 dB     schematic  65.65 (5)     -             -
 model_psrr_lp      >= 40                 dB     extracted  70.24 (5)     -             -
-model_psrr_lp      >= 40                 dB     schematic  72.48 (5)     -             -
+model_psrr_lp      >= 40                 dB     schematic  71.07 (5)     -             -
 q_full             >= 0.6717, <= 0.7424         extracted  0.7025        0.7032        0.7013
-q_full             >= 0.6717, <= 0.7424         schematic  0.7005        0.7013        0.6993
+q_full             >= 0.6717, <= 0.7424         schematic  0.7015        0.7022        0.7001
 q_full             >= 0.6717, <= 0.7424         model      0.7025        0.7045        0.7016
 q_lp               >= 0.6717, <= 0.7424         extracted  0.7087        0.7123        0.7051
-q_lp               >= 0.6717, <= 0.7424         schematic  0.7053        0.7086        0.7020
+q_lp               >= 0.6717, <= 0.7424         schematic  0.7148        0.7175        0.7118
 q_lp               >= 0.6717, <= 0.7424         model      0.7059        0.7097        0.7023
 trim_fc_full       >= -2, <= 2           %      extracted  0.1480        -0.2100       -0.2510
-trim_fc_full       >= -2, <= 2           %      schematic  0.0520        -0.5200       -0.1830
+trim_fc_full       >= -2, <= 2           %      schematic  0.6780        -0.5500       -0.6650
 trim_fc_lp         >= -3, <= 3           %      extracted  -0.1250       -0.7700       0.2340
-trim_fc_lp         >= -3, <= 3           %      schematic  -0.3830       -1.373        0.2320
+trim_fc_lp         >= -3, <= 3           %      schematic  1.709         0.3560        1.013
 trim_code          >= -15, <= 14                extracted  2.000         11.00         -11.00
-trim_code          >= -15, <= 14                schematic  2.000         11.00         -11.00
+trim_code          >= -15, <= 14                schematic  1.000         10.00         -13.00
 trim_noise         <= 80                 uVrms  extracted  63.08         63.42         63.79
-trim_noise         <= 80                 uVrms  schematic  63.27         63.74         63.89
+trim_noise         <= 80                 uVrms  schematic  62.84         63.21         63.66
 trim_fc_full_fine  >= -1, <= 1           %      extracted  0.1480        -0.2100       -0.2510
-trim_fc_full_fine  >= -1, <= 1           %      schematic  0.0520        -0.5200       -0.1830
+trim_fc_full_fine  >= -1, <= 1           %      schematic  0.6780        -0.5500       -0.6650
 =================  ====================  =====  =========  ============  ============  ============
 
 Table 5.2. Figures of the extracted run that no row holds.
@@ -482,7 +482,10 @@ The supply current at tt is the idd row of table 5.1. The power-down current
 in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
 transient, before the enable edge. Each drawn leaf's schematic lists every
 finger, unit and dummy that its layout draws, so the schematic and the
-extraction share their operating point (table 5.1). When ip/ota.spice still
+extraction share their operating point (table 5.1). The array pair's
+schematic units leave out the plate fringe that extraction adds, so on the
+schematics fc_full reads 509 kHz at fast, outside its window, while the
+extracted filter holds it. When ip/ota.spice still
 gave each device group as one wide device, the schematic read 26 µA less in
 full mode than the extracted OTA core, because a load unit drawn in fingers
 of 25 µm carries 2.8 % more current than one device of 100 µm at the same

@@ -83,62 +83,68 @@ keys, and the table was written by
 `make results` (scripts/results_table.py) from the two reports. Open items
 stand in signoff/pending, which .ci/run prints.
 
-| Row | Limit | Unit | Schematic, worst | Extracted OTA, worst |
+| Row | Limit | Unit | Schematic, worst | Extracted leaves, worst |
 |---|---|---|---|---|
-| gain_full | at least -0.4, at most 0.4 | dB | -0.0646 at fast | -0.0638 at fast |
-| gain_lp | at least -0.4, at most 0.4 | dB | -0.0497 at slow | -0.048 at slow |
-| fc_full | at least 300, at most 500 | kHz | 302.8 at slow | 302.9 at slow |
-| fc_lp | at least 75, at most 125 | kHz | 76.25 at slow | 76.3 at slow |
-| thd_full | at most -46 | dB | -72.81 at slow | -73.11 at slow |
-| pm_dm_full | at least 45 | deg | 60.73 at fast | 59.67 at fast |
-| pm_dm_lp | at least 45 | deg | 52.1 at fast | 50.27 at fast |
-| pm_cm_full | at least 45 | deg | 106.3 at fast | 106.5 at fast |
-| pm_cm_lp | at least 45 | deg | 107.1 at fast | 106.4 at fast |
-| noise_full | at most 80 | uVrms | 66.71 at slow | 66.28 at slow |
-| psrr_full | at least 40 | dB | 66.85 at slow sample 10 | 62.43 at slow sample 18 |
-| psrr_lp | at least 40 | dB | 55.59 at slow sample 10 | 56.18 at slow sample 11 |
-| idd_full | at most 1100 | uA | 1035 at tt | 1061 at tt |
-| idd_lp | at most 320 | uA | 287.7 at tt | 294.8 at tt |
-| wake | at most 50 | us | 18.16 at slow | 17.96 at slow |
+| gain_full | at least -0.4, at most 0.4 | dB | -0.0638 at fast | -0.0643 at fast |
+| gain_lp | at least -0.4, at most 0.4 | dB | -0.048 at slow | -0.049 at slow |
+| fc_full | at least 300, at most 500 | kHz | 509 at fast (fail) | 304.4 at slow |
+| fc_lp | at least 75, at most 125 | kHz | 128.2 at fast (fail) | 76.82 at slow |
+| thd_full | at most -46 | dB | 3 of 3 runs gave no value: at tt, ngspice had not finished after 8 minutes (patience = 3 triples every time-out); see build/signoff/schematic/spec/thd/tt/run.log | -72.05 at slow |
+| pm_dm_full | at least 45 | deg | 62.43 at fast | 59.36 at fast |
+| pm_dm_lp | at least 45 | deg | 47.71 at fast | 51.76 at fast |
+| pm_cm_full | at least 45 | deg | 107.6 at fast | 106.3 at fast |
+| pm_cm_lp | at least 45 | deg | 108.6 at fast | 106.3 at fast |
+| noise_full | at most 80 | uVrms | 65.73 at slow | 66.33 at slow |
+| psrr_full | at least 40 | dB | 65.26 at slow sample 16 | 61.77 at slow sample 5 |
+| psrr_lp | at least 40 | dB | 57.88 at slow sample 15 | 53.92 at slow sample 10 |
+| idd_full | at most 1100 | uA | 1061 at tt | 1033 at tt |
+| idd_lp | at most 320 | uA | 294.8 at tt | 287.1 at tt |
+| wake | at most 50 | us | 28.45 at slow | 17.15 at slow |
 | bias_start | at most 50 | us | 0 at tt | 0 at tt |
-| function_tt_pass | at least -1, at most 1 | dB | -0.0639 at tt | -0.0629 at tt |
-| function_tt_stop | at least 20 | dB | 28.3 at tt | 28.29 at tt |
-| function_pass | at least -1, at most 1 | dB | -0.0649 at fast | -0.0641 at fast |
-| function_stop | at least 20 | dB | 23.97 at fast | 23.97 at fast |
-| model_fc | at most 5 | % | 0.428 at slow | 0.461 at slow |
+| function_tt_pass | at least -1, at most 1 | dB | -0.0629 at tt | -0.0634 at tt |
+| function_tt_stop | at least 20 | dB | 27.88 at tt | 28.26 at tt |
+| function_pass | at least -1, at most 1 | dB | -0.0642 at fast | -0.0643 at fast |
+| function_stop | at least 20 | dB | 23.53 at fast | 24.02 at fast |
+| model_fc | at most 5 | % | 2.947 at fast | 0.492 at fast |
 | logic_bench | at most 0 |  | 0 at tt | 0 at tt |
 | logic_reset | at most 0 |  | 0 at tt | 0 at tt |
 | flow_clean | at most 0 |  | 0 at tt | 0 at tt |
 | flow_slack_slow | at least 0 | ns | 0.6566 at tt | 0.6566 at tt |
 | flow_slack_fast | at least 0 | ns | 3.611 at tt | 3.611 at tt |
-| q_full | at least 0.6717, at most 0.7424 |  | 0.6993 at fast | 0.7004 at fast |
-| q_lp | at least 0.6717, at most 0.7424 |  | 0.702 at fast | 0.703 at fast |
-| trim_fc_full | at least -2, at most 2 | % | -0.52 at slow | -0.415 at slow |
-| trim_fc_lp | at least -3, at most 3 | % | -1.373 at slow | -1.281 at slow |
-| trim_code | at least -15, at most 14 |  | 11 at slow | 11 at slow |
-| trim_noise | at most 80 | uVrms | 63.89 at fast | 63.71 at fast |
-| rewake | at most 50 | us | 14.4 at slow | 14.47 at slow |
-| preset | at most 50 | us | 14.46 at slow | 14.26 at slow |
-| noise_full_hot | at most 80 | uVrms | 76.95 at slow temp=70 | 76.49 at slow temp=70 |
-| trim_ron16 | at most 1200 | ohm | 973.6 at slow | 973.6 at slow |
-| trim_hold | at least 5 | Mohm | 8.706 at fast | 8.706 at fast |
+| q_full | at least 0.6717, at most 0.7424 |  | 0.7001 at fast | 0.7013 at fast |
+| q_lp | at least 0.6717, at most 0.7424 |  | 0.7175 at slow | 0.7123 at slow |
+| trim_fc_full | at least -2, at most 2 | % | 0.678 at tt | -0.251 at fast |
+| trim_fc_lp | at least -3, at most 3 | % | 1.709 at tt | -0.77 at slow |
+| trim_code | at least -15, at most 14 |  | -13 at fast | 11 at slow |
+| trim_noise | at most 80 | uVrms | 63.66 at fast | 63.79 at fast |
+| rewake | at most 50 | us | 14.04 at slow | 15.08 at slow |
+| preset | at most 50 | us | 13.76 at slow | 14.32 at slow |
+| noise_full_hot | at most 80 | uVrms | 75.8 at slow temp=70 | 76.53 at slow temp=70 |
+| trim_ron16 | at most 1200 | ohm | 973.6 at slow | 981.4 at slow |
+| trim_hold | at least 5 | Mohm | 8.706 at fast | 8.694 at fast |
 | trim_vg_load | at most 0.7 | pF | 0.487 at slow | 0.487 at slow |
 | trim_out_load | at most 2 | pF | 1.377 at fast | 1.377 at fast |
-| trim_pm_dm_full | at least 45 | deg | 56.6 at fast code=-16 | 55.54 at fast code=-16 |
-| trim_pm_dm_lp | at least 45 | deg | 47.86 at fast code=-16 | 46.43 at fast code=-16 |
-| trim_pm_cm_full | at least 45 | deg | 105.5 at fast code=-16 | 105.7 at fast code=-16 |
-| trim_pm_cm_lp | at least 45 | deg | 106.2 at fast code=-16 | 105.6 at fast code=-16 |
-| trim_thd | at most -46 | dB | -68.49 at slow code=-16 | -68.6 at slow code=-16 |
-| mode_settle | at most 50 | us | 0.5445 at slow | 0.5611 at slow |
-| mismatch_gain | at least -0.4, at most 0.4 | dB | -0.06704 at slow sample 17 | -0.0704 at slow sample 8 |
+| trim_pm_dm_full | at least 45 | deg | 58.43 at fast code=-16 | 55.44 at fast code=-16 |
+| trim_pm_dm_lp | at least 45 | deg | 43.79 at fast code=-16 (fail) | 47.96 at fast code=-16 |
+| trim_pm_cm_full | at least 45 | deg | 106.9 at fast code=-16 | 105.6 at fast code=-16 |
+| trim_pm_cm_lp | at least 45 | deg | 107.9 at fast code=-16 | 105.6 at fast code=-16 |
+| trim_thd | at most -46 | dB | -68.24 at slow code=-16 | -67.42 at slow code=-16 |
+| mode_settle | at most 50 | us | 0.3609 at slow | 0.5935 at slow |
+| mismatch_gain | at least -0.4, at most 0.4 | dB | -0.06697 at slow sample 14 | -0.06124 at slow sample 4 |
 | mismatch_polarity | at most 0 |  | 0 at tt sample 1 | 0 at tt sample 1 |
-| model_thd | at most -46 | dB | -71.71 at slow | -71.96 at slow |
-| model_psrr_full | at least 40 | dB | 69.8 at tt sample 3 | 68.59 at tt sample 4 |
-| model_psrr_lp | at least 40 | dB | 72.48 at tt sample 4 | 71.25 at tt sample 4 |
+| model_thd | at most -46 | dB | -72.33 at slow | -71.16 at slow |
+| model_psrr_full | at least 40 | dB | 65.65 at tt sample 1 | 71.24 at tt sample 4 |
+| model_psrr_lp | at least 40 | dB | 71.07 at tt sample 1 | 70.24 at tt sample 5 |
 
-The schematic column was run while ip/ota.spice gave each device group as
-one wide device, and it then read 26 µA less in full mode than the extracted
-core (1035.2 µA against 1061.2 µA at tt). The OTA schematic now lists every
+The schematic column simulates every leaf's schematic, and it reads fc_full
+509 kHz at fast, outside the window, because the array pair's schematic
+units are drawn at 11.49 µm and leave out the plate fringe of about 8 fF
+that extraction adds to each unit (doc/failures/mim-fringe.rst). The filter
+is judged on the extraction, where fc_full holds. The planted bias fault
+patches the drawn layout, so the schematic run cannot catch it. When
+ip/ota.spice still gave each device group as one wide device, the schematic
+read 26 µA less in full mode than the extracted core (1035.2 µA against
+1061.2 µA at tt). The OTA schematic now lists every
 finger, unit and dummy that layout/ota.tcl draws, and the idd testbench on
 it reads the extracted figures, 1061.2 µA in full mode and 294.8 µA in
 low-power mode at tt (`signoff sim signoff/biquad.toml idd --corner tt
