@@ -483,9 +483,10 @@ in table 5.2 is the mean from 0.5 µs to 1.5 µs of the idd testbench's
 transient, before the enable edge. Each drawn leaf's schematic lists every
 finger, unit and dummy that its layout draws, so the schematic and the
 extraction share their operating point (table 5.1). The array pair's
-schematic units leave out the plate fringe that extraction adds, so on the
-schematics fc_full reads 509 kHz at fast, outside its window, while the
-extracted filter holds it. When ip/ota.spice still
+schematic units leave out the plate fringe that extraction adds, so C is
+about 3 % small on the schematics, where fc_full (509 kHz), fc_lp
+(128.2 kHz) and trim_pm_dm_lp (43.8° at k = −16) miss at fast, while the
+extracted filter holds them. When ip/ota.spice still
 gave each device group as one wide device, the schematic read 26 µA less in
 full mode than the extracted OTA core, because a load unit drawn in fingers
 of 25 µm carries 2.8 % more current than one device of 100 µm at the same

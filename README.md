@@ -136,11 +136,13 @@ stand in signoff/pending, which .ci/run prints.
 | model_psrr_full | at least 40 | dB | 65.65 at tt sample 1 | 71.24 at tt sample 4 |
 | model_psrr_lp | at least 40 | dB | 71.07 at tt sample 1 | 70.24 at tt sample 5 |
 
-The schematic column simulates every leaf's schematic, and it reads fc_full
-509 kHz at fast, outside the window, because the array pair's schematic
+The schematic column simulates every leaf's schematic. It reads fc_full
+509 kHz and fc_lp 128.2 kHz at fast, outside their windows, and
+trim_pm_dm_lp 43.8° at fast and k = −16, because the array pair's schematic
 units are drawn at 11.49 µm and leave out the plate fringe of about 8 fF
-that extraction adds to each unit (doc/failures/mim-fringe.rst). The filter
-is judged on the extraction, where fc_full holds. The planted bias fault
+that extraction adds to each unit (doc/failures/mim-fringe.rst), so C is
+about 3 % small. The filter is judged on the extraction, where these rows
+hold. The planted bias fault
 patches the drawn layout, so the schematic run cannot catch it. When
 ip/ota.spice still gave each device group as one wide device, the schematic
 read 26 µA less in full mode than the extracted core (1035.2 µA against
