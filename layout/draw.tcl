@@ -42,6 +42,8 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
+# Tap ring of width w on metal 1. Contacts stop short of the corners and
+# stay 0.06 inside the metal for its enclosure.
 proc ring {x1 y1 x2 y2 w tap} {
     global tap_diff
     foreach {a b c d} [list \
@@ -83,4 +85,25 @@ proc device {args} {
     set cell [instance list celldef [lindex $args 1]]
     delete
     return $cell
+}
+
+# Metal straps of different nets on one layer closer than 0.3 um, each strap
+# given as {layer net x1 x2 y width}; every clash is reported
+proc strap_clash {straps} {
+    set clash 0
+    foreach a $straps {
+        lassign $a la na xa1 xa2 ya wa
+        foreach b $straps {
+            lassign $b lb nb xb1 xb2 yb wb
+            if {$la ne $lb || $na eq $nb} { continue }
+            set gap [expr {abs($ya - $yb) - ($wa + $wb)/2.0}]
+            if {$gap >= 0.3} { continue }
+            set lo_a [expr {min($xa1,$xa2)}]; set hi_a [expr {max($xa1,$xa2)}]
+            set lo_b [expr {min($xb1,$xb2)}]; set hi_b [expr {max($xb1,$xb2)}]
+            if {$hi_a + 0.3 < $lo_b || $hi_b + 0.3 < $lo_a} { continue }
+            puts stderr "strap clash: $la $na at $ya and $nb at $yb"
+            set clash 1
+        }
+    }
+    return $clash
 }

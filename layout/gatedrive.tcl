@@ -15,9 +15,6 @@ load gatedrive -silent
 
 source layout/draw.tcl
 
-# Tap ring of width w on metal 1. Contacts stop short of the corners and
-# stay 0.06 inside the metal for its enclosure.
-
 # Tap strip with its own metal 1, so that sources and dummies drop onto it
 proc tap_strip {y x1 x2 w tap} {
     global tap_diff

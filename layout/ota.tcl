@@ -15,9 +15,6 @@ load ota -silent
 
 source layout/draw.tcl
 
-# Tap ring of width w on metal 1. Contacts stop short of the corners and
-# stay 0.06 inside the metal for its enclosure.
-
 # ============================================================================
 # Device cells
 # ============================================================================
@@ -561,21 +558,7 @@ foreach key [array names span] {
 }
 
 # Straps of different nets on one layer must not touch
-foreach a $straps {
-    lassign $a la na xa1 xa2 ya wa
-    foreach b $straps {
-        lassign $b lb nb xb1 xb2 yb wb
-        if {$la ne $lb || $na eq $nb} { continue }
-        set gap [expr {abs($ya - $yb) - ($wa + $wb)/2.0}]
-        if {$gap >= 0.3} { continue }
-        set lo_a [expr {min($xa1,$xa2)}]; set hi_a [expr {max($xa1,$xa2)}]
-        set lo_b [expr {min($xb1,$xb2)}]; set hi_b [expr {max($xb1,$xb2)}]
-        if {$hi_a + 0.3 < $lo_b || $hi_b + 0.3 < $lo_a} { continue }
-        puts stderr "strap clash: $la $na at $ya and $nb at $yb"
-        set clash 1
-    }
-}
-if {[info exists clash]} { quit -noprompt }
+if {[strap_clash $straps]} { quit -noprompt }
 
 # Ports on the right-zone trunks; inner nets get plain labels for probing
 set port_index 1
