@@ -18,21 +18,19 @@ bfullb full_b 0 v = v(vdd)*(1 - v(step))
 * ---- drivers, trim pins low (k = 0) --------------------------------------------
 xgate full full_b 0 vdd vdd vdd vdd gate_n gate_p tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 quiet vdd 0 gatedrive
 
-* ---- loads: the eight banks and four arrays of the filter -----------------------
+* ---- loads: the eight banks and two array pairs of the filter, as drawn --------
 * Every signal node sits at the trip level, 0.49 V at tt.
 vtrip trip 0 dc 0.49
-xb1 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb2 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb3 trip trip gate_n gate_p quiet 0 rbank lunit=180
-xb4 trip trip gate_n gate_p quiet 0 rbank lunit=180
-xb5 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb6 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb7 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xb8 trip trip gate_n gate_p quiet 0 rbank lunit=254
-xc1 trip trip tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 trip quiet 0 carray
-xc2 trip trip tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 trip quiet 0 carray
-xc3 trip trip tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 trip quiet 0 carray
-xc4 trip trip tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 trip quiet 0 carray
+xb1 trip trip gate_n gate_p quiet 0 rbank_r
+xb2 trip trip gate_n gate_p quiet 0 rbank_r
+xb3 trip trip gate_n gate_p quiet 0 rbank_q
+xb4 trip trip gate_n gate_p quiet 0 rbank_q
+xb5 trip trip gate_n gate_p quiet 0 rbank_r
+xb6 trip trip gate_n gate_p quiet 0 rbank_r
+xb7 trip trip gate_n gate_p quiet 0 rbank_r
+xb8 trip trip gate_n gate_p quiet 0 rbank_r
+xc1 trip trip trip trip tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 trip quiet 0 carray_pair
+xc2 trip trip trip trip tn4 tn3 tn2 tn1 tn0 tp4 tp3 tp2 tp1 tp0 trip quiet 0 carray_pair
 
 .control
 save vdd quiet

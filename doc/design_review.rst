@@ -523,11 +523,11 @@ figures come from its own sign-off run (``make signoff-rbank``,
      - bias_ref (row iref)
      - +2.6 %, −3.0 % and +8.7 % at tt, slow and fast
    * - DL5
-     - The quiet rail rests up to 0.19 mV below vdd with the four arrays'
-       leakage on it, against 0.1 mV planned, and gatedrive takes
-       9,668 µm² with its reservoir inside the cell.
+     - gatedrive takes 9,668 µm² with its reservoir inside the cell,
+       against 6,500 µm² estimated.
      - Low
-     - None for the rest level, which no row bounds. The reservoir may move
-       under the arrays behind a metal 2 shield when the macro is drawn.
+     - None yet. The reservoir may move under the arrays behind a metal 2
+       shield when the macro is drawn. The rail rests within 0.08 mV of
+       vdd with the drawn banks and pairs on its lines.
      - rail (row rail_ripple)
-     - rail_ripple −26.7, −27.4 and −25.9 dB at tt, slow and fast
+     - rail_ripple −26.4, −27.1 and −25.6 dB at tt, slow and fast

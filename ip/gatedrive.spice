@@ -8,8 +8,8 @@
 * Every bank gate line that rests high, the dummy gates and the deep n-wells
 * sit on this rail instead of vdd. A line at vdd couples the supply ripple
 * through the gate and well capacitance of the bank switches into the virtual
-* grounds. The rail carries no load but leakage, most of it into the four
-* capacitor arrays, so it rests within 0.2 mV of vdd.
+* grounds. The rail carries no load but leakage, so it rests within 0.1 mV
+* of vdd.
 xrf1 vdd   rail1 vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 594 kohm in four folds, with the reservoir a 4.6 kHz pole
 xrf2 rail1 rail2 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xrf3 rail2 rail3 vss sky130_fd_pr__res_high_po w=0.35 l=160

@@ -571,8 +571,8 @@ The drawn devices are listed in the following table.
 
 The rail testbench (benches/rail.sp) drives the cell from inputs at vdd, so
 that they carry the ripple as the control cells' outputs do, with the trim
-pins low. The filter's eight banks and four capacitor arrays load its lines,
-with every signal node at 0.49 V. The row is the ripple on quiet over vdd at
+pins low. The filter's drawn cells load its lines (six rbank_r, two rbank_q
+and two carray_pair), with every signal node at 0.49 V. The row is the ripple on quiet over vdd at
 100 kHz in the worse mode, at most −20 dB, which keeps the rail's pole
 within about twice its 4.6 kHz design value. The testbench also prints the
 pole, the rest level below vdd, and the dip and line edges when the mode
@@ -583,19 +583,20 @@ CORNER --schematic` for comparison.
 
 | Figure                          | tt     | slow   | fast   | Unit |
 |---------------------------------|--------|--------|--------|------|
-| rail_ripple_100k_db, extracted  | −26.74 | −27.39 | −25.93 | dB   |
-| rail_ripple_100k_db, schematic  | −26.70 | −27.36 | −25.89 | dB   |
-| rail pole, worse mode           | 4.60   | 4.26   | 5.05   | kHz  |
-| rest below vdd                  | 0.141  | 0.140  | 0.185  | mV   |
-| dip at the mode step            | 52.3   | 47.0   | 62.2   | mV   |
-| gate_n rise, 10 % to 90 %       | 108.8  | 319.1  | 47.6   | ns   |
+| rail_ripple_100k_db, extracted  | −26.42 | −27.07 | −25.61 | dB   |
+| rail_ripple_100k_db, schematic  | −26.39 | −27.04 | −25.58 | dB   |
+| rail pole, worse mode           | 4.77   | 4.42   | 5.23   | kHz  |
+| rest below vdd                  | 0.046  | 0.046  | 0.079  | mV   |
+| dip at the mode step            | 54.2   | 48.6   | 64.4   | mV   |
+| gate_n rise, 10 % to 90 %       | 109.9  | 323.6  | 48.1   | ns   |
 | gate_p fall, 90 % to 10 %       | 12.4   | 16.9   | 10.7   | ns   |
 | area                            | 9667   |        |        | µm²  |
 | wiring capacitance, total       | 241    |        |        | fF   |
 
 Magic's DRC, the kit's KLayout deck and netgen's LVS are clean. The rail
-rests up to 0.19 mV below vdd rather than within the 0.1 mV first planned,
-because of the leakage that the four arrays draw from quiet. The cell takes
+rests within 0.08 mV of vdd. A first cut of the testbench loaded the lines
+with the sized schematic arrays, whose unit switches leak more into quiet
+than the drawn pairs' grouped switches, and read up to 0.19 mV. The cell takes
 9,667 µm² against the 6,500 µm² of the area estimate in doc/datasheet.rst,
 because the reservoir is drawn in the cell itself. In the macro it may sit
 under the arrays with a metal 2 shield on vss.
