@@ -595,8 +595,9 @@ CORNER --schematic` for comparison.
 
 Magic's DRC, the kit's KLayout deck and netgen's LVS are clean. The rail
 rests within 0.08 mV of vdd. A first cut of the testbench loaded the lines
-with the sized schematic arrays, whose unit switches leak more into quiet
-than the drawn pairs' grouped switches, and read up to 0.19 mV. The cell takes
+with four sized schematic arrays (carray) instead of the two drawn pairs and
+read up to 0.19 mV; which of their devices draws the extra leakage from
+quiet was not isolated. The cell takes
 9,667 µm² against the 6,500 µm² of the area estimate in doc/datasheet.rst,
 because the reservoir is drawn in the cell itself. In the macro it may sit
 under the arrays with a metal 2 shield on vss.
