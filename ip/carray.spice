@@ -125,9 +125,9 @@ cpl plate vss 5.8f $ bottom plate to substrate
 * The two arrays of one integrator as drawn: one cell, the halves
 * interdigitated by rows and each the other turned by 180 degrees. The
 * schematic holds what the layout holds and no wire load, so extraction
-* supplies the plate, track and switch parasitics. The carray subcircuit
-* above stays as the estimate that the filter's testbenches use, and the
-* filter can take the pair in place of two of them with the same nets.
+* supplies the plate, track and switch parasitics. The filter places one
+* pair for each integrator. The carray subcircuit above, with estimated
+* wire loads, stays for the carray and model block testbenches.
 *
 * Extraction finds about 8 fF between the plates of each unit beside the
 * MIM model, so the drawn unit is 11.49 um square, which with it matches
