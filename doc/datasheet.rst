@@ -13,9 +13,10 @@ resistors and cap_mim_m3_1 capacitors. The mode pin selects a 400 kHz cutoff
 bank and the OTA current by four at constant capacitance. The enable pin wakes
 the filter from power-down, and five static trim pins set the four capacitor
 arrays, so that a tester can bring the cutoff to within 2 % of 400 kHz and
-3 % of 100 kHz at every corner (section 6). A self-biased β-multiplier on
-res_high_po sets the OTA current and the common-mode level, so the OTA
-transconductance tracks the filter's resistors.
+3 % of 100 kHz at the supply and temperature at which the part was trimmed
+(section 6). A self-biased β-multiplier on res_high_po sets the OTA current
+and the common-mode level, so the OTA transconductance tracks the filter's
+resistors.
 
 The IP is delivered as SPICE netlists (ip/), the control logic as
 SystemVerilog (rtl/ctrl.sv), the drawn leaves as Magic layout scripts
@@ -368,6 +369,10 @@ from ``signoff run signoff/crossings.toml``, both on the extracted leaves.
 The columns k − 1 and k + 1 are the full-mode errors of the two
 neighbouring codes, so the code found is the nearer of each pair.
 
+Each row trims at that corner's own supply and temperature. A stored code
+does not follow temperature and fails the ±2 % window over 0 °C to 70 °C:
+code +11, found at slow, gives −3.51 % at ss_hot_high (column k − 1).
+
 .. begin generated trimmed figures
 
 Table 6.1. The trim bench at the sign-off corners and the crossings.
@@ -471,6 +476,8 @@ code, which then serves both modes.
 5. The search ends on the highest code still below −3.01 dB. Read the next
    code up as well, and keep whichever of the two lies nearer −3.01 dB.
 6. Store the code in the part's trim memory and apply it at every power-up.
+   The 2 % and 3 % windows then hold only near the supply and temperature of
+   the trim (section 6.1).
 
 A code found at −16 or +15 means that the part lies beyond the range that
 the trim was designed for, which no corner or crossing in table 6.1 needs.

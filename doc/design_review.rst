@@ -437,9 +437,10 @@ than the old one and at cap low about 1 % less. The untrimmed cutoff
 therefore spreads a little wider over the corners: fc_full reads 302.9 kHz
 at slow and 495.2 kHz at fast, against 306.7 kHz at slow before the trim.
 
-One more case came out of the built trim. The ratio of the two modes'
+Two more cases came out of the built trim. The ratio of the two modes'
 cutoffs moves with the code, so one code does not centre both modes as the
-plan's budget of −0.72 % to +0.55 % assumed.
+plan's budget of −0.72 % to +0.55 % assumed (RV11), and a stored code does
+not follow temperature (RV12).
 
 .. list-table::
    :header-rows: 1
@@ -465,6 +466,12 @@ plan's budget of −0.72 % to +0.55 % assumed.
      - trim at the crossings (row trim_fc_lp)
      - trim_fc_lp −2.599 % at ss_hot_high, with the full-mode error at
        −0.845 %; −1.281 % to +0.300 % at tt, slow and fast.
+   * - RV12
+     - A stored code does not follow temperature.
+     - Low
+     - The windows are claimed only near the trim's supply and temperature.
+     - trim at the crossings, column k − 1
+     - Code +11 from slow gives −3.51 % at ss_hot_high.
 
 7 Review of the drawn leaves
 ----------------------------

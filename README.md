@@ -8,9 +8,10 @@ selects a 400 kHz cutoff (full mode) or a 100 kHz cutoff (low-power mode) by
 switching every resistor bank and the OTA current by four, and the enable pin
 wakes the filter from a power-down state. Five static trim pins set the four
 capacitor arrays, so that a tester can bring the cutoff to within 2 % of
-400 kHz and 3 % of 100 kHz at every corner and crossing (section 3.2). A self-biased β-multiplier sets the
-OTA current and the common-mode level, so the OTA transconductance tracks the
-filter's resistors.
+400 kHz and 3 % of 100 kHz at the supply and temperature at which the part
+was trimmed (section 3.2). A self-biased β-multiplier sets the OTA current
+and the common-mode level, so the OTA transconductance tracks the filter's
+resistors.
 
 The circuit exists as transistors. Every analog leaf is drawn (section 4):
 the OTA core, two bank cells, the capacitor array pair, the bias and
@@ -248,6 +249,10 @@ and the columns k − 1 and k + 1 give the full-mode errors of the
 neighbouring codes. The rows hold the full-mode error within ±2 %
 (trim_fc_full), the low-power error within ±3 % (trim_fc_lp), the code
 within −15 to +14 (trim_code) and the noise at 80 µVrms (trim_noise).
+
+Each row trims at that corner's own supply and temperature. A stored code
+does not follow temperature and fails the ±2 % window over 0 °C to 70 °C:
+code +11, found at slow, gives −3.51 % at ss_hot_high (column k − 1).
 
 | Corner | Conditions | Code | Full error, % | Low-power error, % | k - 1, % | k + 1, % | Q, full | Noise, µVrms |
 |---|---|---|---|---|---|---|---|---|
