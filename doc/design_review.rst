@@ -469,9 +469,10 @@ not follow temperature (RV12).
    * - RV12
      - A stored code does not follow temperature.
      - Low
-     - The windows are claimed only near the trim's supply and temperature.
-     - trim at the crossings, column k − 1
-     - Code +11 from slow gives −3.51 % at ss_hot_high.
+     - The cutoff windows are claimed only near the trim's supply and
+       temperature.
+     - trim at the crossings (column k − 1)
+     - Code +11 from slow: −3.51 % at ss_hot_high.
 
 7 Review of the drawn leaves
 ----------------------------
